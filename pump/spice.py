@@ -1,0 +1,92 @@
+"""ngspice runs for the sizing scripts, the stress testbench and the model."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|"
+                   r"could not find a valid modelname|no such vector|is not available", re.I | re.M)
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def kit_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    path = Path(root, "sky130A/libs.tech/combined/sky130.lib.spice")
+    if not path.is_file():
+        raise SimulationError(f"no model library at {path}")
+    return path
+
+
+def models(process="tt"):
+    """The line that loads the kit's models of one process corner."""
+    if process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise SimulationError(f"unknown process corner {process!r}")
+    return f".lib {kit_library()} {process}"
+
+
+def run(deck, folder, name="run", timeout=1800):
+    """Run a whole deck in its own folder and return the log. Any ngspice error raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    path = folder / f"{name}.sp"
+    path.write_text(deck if deck.rstrip().endswith(".end") else deck.rstrip() + "\n.end\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, text=True,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=timeout)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice ran past {timeout} s on {path}") from None
+    log = done.stdout
+    (folder / f"{name}.log").write_text(log)
+    found = ERROR.search(log)
+    if done.returncode or found:
+        where = found[0].strip() if found else f"exit code {done.returncode}"
+        raise SimulationError(f"ngspice failed on {path}: {where}")
+    return log
+
+
+def values(log):
+    """{name: number} of the 'name = number' lines in a log. A measure that failed raises."""
+    failed = re.findall(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed)", log)
+    if failed:
+        raise SimulationError(f"measure {''.join(failed[0])} failed")
+    found = {}
+    for name, number in re.findall(rf"(?m)^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)", log):
+        found[name.lower()] = float(number)
+    return found
+
+
+def read_columns(path, names):
+    """Read a wrdata file of single-scale vectors into {name: array}, with 'time' (or the scale) first."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no data file {path}")
+    data = numpy.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names):
+        raise SimulationError(f"{path} has {data.shape[1]} columns, expected {2 * len(names)} for {len(names)} vectors")
+    if not numpy.all(numpy.isfinite(data)):
+        raise SimulationError(f"{path} holds a value that is not finite")
+    table = {"scale": data[:, 0]}
+    for index, name in enumerate(names):
+        table[name] = data[:, 2 * index + 1]
+    return table
+
+
+def finite(number, what):
+    if not isinstance(number, (int, float)) or math.isnan(number) or math.isinf(number):
+        raise SimulationError(f"{what} is not a finite number")
+    return number
