@@ -90,3 +90,31 @@ def finite(number, what):
     if not isinstance(number, (int, float)) or math.isnan(number) or math.isinf(number):
         raise SimulationError(f"{what} is not a finite number")
     return number
+
+
+def read_raw(path):
+    """Read an ngspice binary raw file of one real analysis into {vector name: array}."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no raw file {path}")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{path} is not a binary raw file")
+    header = data[:marker].decode("ascii", "replace")
+    if re.search(r"(?m)^Flags:.*complex", header):
+        raise SimulationError(f"{path} holds complex data")
+    counts = [re.search(rf"(?m)^No\. {word}:\s*(\d+)", header) for word in ("Variables", "Points")]
+    if not all(counts):
+        raise SimulationError(f"{path} has no variable or point count")
+    variables, points = (int(count[1]) for count in counts)
+    names = re.findall(r"(?m)^[ \t]+\d+[ \t]+(\S+)[ \t]+\S+", header.split("Variables:", 1)[-1])
+    if len(names) != variables:
+        raise SimulationError(f"{path} lists {len(names)} vectors, not {variables}")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) < 8 * variables * points:
+        raise SimulationError(f"{path} is cut short: {len(body)} bytes for {points} points of {variables} vectors")
+    table = numpy.frombuffer(body[:8 * variables * points], dtype="<f8").reshape(points, variables)
+    if not numpy.all(numpy.isfinite(table)):
+        raise SimulationError(f"{path} holds a value that is not finite")
+    return {name.lower(): table[:, index] for index, name in enumerate(names)}

@@ -1,0 +1,52 @@
+* decant-pump top cell
+
+.subckt decant_pump VDD VSS CLK EN VOUT
+* phases
+xclock CLK EN q1 q2 VDD VSS pump_clockgen
+
+* plate drivers and path enables
+xdrive_a1 q1 plate_a1 enable_a1 VDD VSS pump_driver
+xdrive_b1 q2 plate_b1 enable_b1 VDD VSS pump_driver
+xdrive_a2 q2 plate_a2 enable_a2 VDD VSS pump_driver
+xdrive_b2 q1 plate_b2 enable_b2 VDD VSS pump_driver
+xdrive_a3 q1 plate_a3 enable_a3 VDD VSS pump_driver
+xdrive_b3 q2 plate_b3 enable_b3 VDD VSS pump_driver
+
+* pump capacitors
+xcap_a1 a1 plate_a1 pump_cap
+xcap_b1 b1 plate_b1 pump_cap
+xcap_a2 a2 plate_a2 pump_cap
+xcap_b2 b2 plate_b2 pump_cap
+xcap_a3 a3 plate_a3 pump_cap_series
+xcap_b3 b3 plate_b3 pump_cap_series
+
+* stages, each gate drive referred to the node below its input
+xstage1 VDD n1 a1 b1 enable_a1 enable_b1 VSS VSS pump_stage
+xstage2 n1 n2 a2 b2 enable_a2 enable_b2 VDD VSS pump_stage
+xstage3 n2 VOUT a3 b3 enable_a3 enable_b3 n1 VSS pump_stage
+
+* transfer pairs, the third is the output stage
+xtransfer1 a1 b1 n1 pump_transfer
+xtransfer2 a2 b2 n2 pump_transfer
+xtransfer3 a3 b3 VOUT pump_transfer
+
+* estimated wire loads
+* bottom plates: metal3 at 12.4 aF/um2 and 41 aF/um of edge, plus the driver feed
+cwire_plate_a1 plate_a1 VSS 50f
+cwire_plate_b1 plate_b1 VSS 50f
+cwire_plate_a2 plate_a2 VSS 50f
+cwire_plate_b2 plate_b2 VSS 50f
+cwire_plate_a3 plate_a3 VSS 85f
+cwire_plate_b3 plate_b3 VSS 85f
+* pump nodes: top-plate strap to the switches
+cwire_a1 a1 VSS 20f
+cwire_b1 b1 VSS 20f
+cwire_a2 a2 VSS 20f
+cwire_b2 b2 VSS 20f
+cwire_a3 a3 VSS 25f
+cwire_b3 b3 VSS 25f
+* stage nodes and output
+cwire_n1 n1 VSS 15f
+cwire_n2 n2 VSS 15f
+cwire_vout VOUT VSS 15f
+.ends decant_pump

@@ -1,0 +1,63 @@
+* precharge half of one pump stage
+
+.subckt pump_stage in out a b ea eb ref vss
+* junctions: each diffusion reaches 0.29 um past the gate, so ad = 0.29 w and pd = 2 (w + 0.29)
+* per diffusion, and a or b takes the inner diffusions of a multi-finger switch
+
+* path a
+* 28/0.5: 1.3 kohm at |vgs| 1.42 V and 4.1 kohm at 1.25 V, ss -40 C (switch table)
+xprecharge_a a ga in wa sky130_fd_pr__pfet_g5v0d10v5 w=28 l=0.5 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+* 2/0.5: 18 kohm at |vgs| 1.42 V, ss -40 C (switch table)
+xwell_to_node_a wa eap a wa sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1/0.5: its drain overlap couples the fall of ga into the well, so it is kept small
+xwell_to_input_a wa ga in wa sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 4/0.5: 9.1 kohm at |vgs| 1.42 V, ss -40 C (switch table)
+xpull_up_a ga eap a wa sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2/0.5: 3.1 kohm at |vgs| 1.42 V, ss -40 C (switch table)
+xpull_down_a ga eap ref ref sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* path b
+xprecharge_b b gb in wb sky130_fd_pr__pfet_g5v0d10v5 w=28 l=0.5 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xwell_to_node_b wb ebp b wb sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwell_to_input_b wb gb in wb sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpull_up_b gb ebp b wb sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpull_down_b gb ebp ref ref sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* level shifter a
+* two 0.2 pF in series, so neither sees more than half of the up to 4 V between ea and eap
+* 0.2 pF each: 2 fF/um2 over (w + 0.15 um)(l + 0.15 um)
+xcouple_low_a ea_mid ea sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcouple_high_a eap ea_mid sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+* the hold inverter is weak, so the coupled edge sets eap from either state
+xhold_p_a eap eapb in in sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_n_a eap eapb ref ref sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* wider pfet puts the trip point low enough for a falling edge at one step of supply, ss -40 C
+xsense_p_a eapb eap in in sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsense_n_a eapb eap ref ref sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* level shifter b
+xcouple_low_b eb_mid eb sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcouple_high_b ebp eb_mid sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xhold_p_b ebp ebpb in in sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_n_b ebp ebpb ref ref sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsense_p_b ebpb ebp in in sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsense_n_b ebpb ebp ref ref sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* start-up diode
+* a diode-connected pfet in its own well at out: with the kit's p+/n-well diode here the
+* time step of a whole-pump start-up collapsed to picoseconds
+xstart out out in out sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* well junctions, estimated areas
+xwell_a vss wa sky130_fd_pr__model__parasitic__diode_pd2nw area=100 perim=40
+xwell_b vss wb sky130_fd_pr__model__parasitic__diode_pd2nw area=100 perim=40
+xwell_input vss in sky130_fd_pr__model__parasitic__diode_pd2nw area=40 perim=26
+xwell_start vss out sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
+xpwell ref ref sky130_fd_pr__model__parasitic__diode_pw2dn area=60 perim=32
+xdeep vss ref sky130_fd_pr__model__parasitic__diode_ps2dn area=100 perim=40
+
+* estimated wire loads
+* bottom plate of the upper coupling capacitor
+cmid_a ea_mid vss 4f
+cmid_b eb_mid vss 4f
+.ends pump_stage

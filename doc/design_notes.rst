@@ -1,0 +1,102 @@
+Design notes
+============
+
+Failures met while the blocks were designed, each with its cause and the fix that was kept.
+Figures come from the schematic unless a note says otherwise.
+
+Clock generator and drivers
+---------------------------
+
+Soft gate ramps gave no plate delay
+   Slowing the turn-on of the driver output devices moved the plate's 10 % point by only about
+   1 ns, because a partly-on output PMOS already moves 5 pF. The driver now makes a real delay
+   (a current-starved inverter and a squaring inverter) and drives the output gates from
+   NAND(q, late) and NOR(q, late), so each output device turns on sharply after the delay and the
+   one being switched off goes off at once.
+
+Longer limiters stopped adding delay
+   Past about 5 um a longer limiter adds no delay and can remove it, because the charge stored in
+   its own channel is dumped onto the ramp node. The limiters are 5 um or shorter and the ramp node
+   carries a 1.2/1.1 MOS capacitor. The starved table shows the effect.
+
+Shoot-through from slow ramps
+   The clock generator's output inverter, driven straight from the slow ramp, drew crowbar
+   current at the fast corner. A long-L squaring inverter and one more inverter were added, which
+   keeps four inversions.
+
+A single skewed NOR opened the window late
+   With one gate driving the 150 fF enable load, the low plate trip point forced a weak pull-up
+   that opened the enable up to 7 ns late at slow. A small skewed NOR is now followed by a buffer.
+
+A rail-gated limiter in the NOR opened the window early
+   A limiter with its gate at VSS in the NOR pull-up saved the gate charge of the long
+   plate-gated PMOS but brought the window opening to about zero. The plate-gated 0.42/3 PMOS was
+   kept.
+
+Unequal edge delays stretched the plate gap
+   With a 0.42/2.5 pull-up limiter the plate fell 0.7 to 0.9 ns later than it rose, which widened
+   the plate gap to 3.3 ns at slow and shortened the window. A 0.42/1.5 limiter matches the plate
+   gap to the phase gap.
+
+Driver power read wrong by up to 0.5 uW
+   Integration windows that clipped the next edge, trapezoidal ringing under a rectifying load and
+   averaging error at the default tolerance each moved the figure. The driver testbench integrates
+   from rest to rest, runs at reltol = 1e-4 and limits the step to 0.05 ns.
+
+Enable NOR pull-up node pumped past the rails
+   The node between the two series PMOS of the enable NOR floats while q is high, and the channel
+   charge of the long plate-gated device lands on it at every plate edge. In the first order it
+   rose 0.59 V above VDD and forward-biased a drain junction (stress testbench, tt, 20 uA). With the
+   two devices swapped it fell to -6 V at the fast plate edges of stage 3, which would overstress
+   the gate of a core device, so the first order was kept and the 0.59 V stands as an open
+   forward-bias finding.
+
+Stage and transfer pair
+-----------------------
+
+Start-up diode stalled the simulator
+   With the kit's p+ to n-well diode (diode_pd2nw_11v0 or diode_pd2nw_05v5) as the start-up
+   diode, Newton took about 29 iterations a time point, and 1 us of the whole pump took over
+   12 minutes on one thread. Without that diode the same deck ran 20 ns in 0.5 s. The start-up
+   device is a diode-connected 4/0.5 g5v0d10v5 PMOS in its own n-well at the stage output, which is
+   off with one step of reverse bias in operation.
+
+Reverse charge read near 100 %
+   The drain current of a kit MOS as ngspice reports it has no sign, so the first reverse-charge
+   figure counted every forward coulomb as reverse. The stage testbench takes the direction from
+   the terminal voltages.
+
+Stage-3 capacitor choice broke the kit library
+   Selecting the series capacitor pair with ngspice's .if broke the loading of the kit's models.
+   The stage testbench places both capacitor kinds and leaves the unused one on 1 Gohm.
+
+Wide well switch to the input coupled the well down
+   At 6 um the well switch to the input raised the in-to-well forward bias at slow to 0.30 V,
+   because its drain overlap couples the fall of the precharge gate into the well. It is 1 um.
+
+Well kicked down when the window opens
+   The fall of the precharge gate kicks the switched well down through the gate-to-body
+   capacitance of the precharge switch, after the well switch to the pump node has turned off.
+   This causes about 0.13 V of the in-to-well forward bias. The small well switch to the input and
+   the 2 um pull-down hold it under 0.3 V in the stage testbench.
+
+First switch sizing settled too slowly at slow
+   With 18 um precharge and 12 um transfer switches the whole pump settled in 9.4 us at the slow
+   corner. Start-up is current-limited there, because the one-step gate drive of stages 2 and 3
+   falls to about the threshold while the 20 pF load charges, and at 40 uA the step collapsed to
+   1.0 V. The switches are 28 um and 16 um.
+
+Differences written inside a loop read wrong
+   The expression v(x,y) inside a foreach loop of the stage testbench gave a wrong coupling
+   figure. The differences are written out one by one.
+
+Whole pump
+----------
+
+Driver output floated between phases
+   The first driver turned the outgoing output device off at the phase edge and the incoming one on
+   only after its 2 ns delay, so every plate floated for about 2 ns at each edge. A floating plate
+   leaves its pump node with only its own parasitic to ground, and the charge taken by the
+   precharge gate pull-up moved both by 0.12 V. The output gates are now driven from the delayed
+   phase and a copy of it a few hundred picoseconds later, which leaves the plate undriven only for
+   that long.

@@ -1,0 +1,90 @@
+* pump_driver: plate edges, enable window and supply of one driver fed by the clock generator
+
+vsupply vdd 0 {vdd}
+vclock clock 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
+rclock clock clk 1k
+venable enable 0 pwl(0 0 20n 0 21n {vdd})
+renable enable en 1k
+xgenerator clk en q1 q2 vdd 0 pump_clockgen
+
+* route from the generator to the six drivers, estimated
+croute1 q1 0 10f
+croute2 q2 0 10f
+
+* driver under test, with its supply, plate load and enable load each through an ammeter
+vdriver vdd supply 0
+xdut q1 plate e supply 0 pump_driver
+vplate plate load 0
+xcap node load pump_cap
+* pump node held by 1 nF, the stiffest node a plate can see
+cnode node 0 1n
+* bottom-plate parasitic, estimated
+cbottom load 0 75f
+venable_load e enable_load 0
+cenable enable_load 0 150f
+
+* the other five drivers, loaded alike
+xdriver1b q1 plate1b enable1b vdd 0 pump_driver
+xcap1b node1b plate1b pump_cap
+cnode1b node1b 0 1n
+cbottom1b plate1b 0 75f
+cenable1b enable1b 0 150f
+xdriver1c q1 plate1c enable1c vdd 0 pump_driver
+xcap1c node1c plate1c pump_cap
+cnode1c node1c 0 1n
+cbottom1c plate1c 0 75f
+cenable1c enable1c 0 150f
+xdriver2a q2 plate2a enable2a vdd 0 pump_driver
+xcap2a node2a plate2a pump_cap
+cnode2a node2a 0 1n
+cbottom2a plate2a 0 75f
+cenable2a enable2a 0 150f
+xdriver2b q2 plate2b enable2b vdd 0 pump_driver
+xcap2b node2b plate2b pump_cap
+cnode2b node2b 0 1n
+cbottom2b plate2b 0 75f
+cenable2b enable2b 0 150f
+xdriver2c q2 plate2c enable2c vdd 0 pump_driver
+xcap2c node2c plate2c pump_cap
+cnode2c node2c 0 1n
+cbottom2c plate2c 0 75f
+cenable2c enable2c 0 150f
+
+.ic v(node)=0 v(node1b)=0 v(node1c)=0 v(node2a)=0 v(node2b)=0 v(node2c)=0
+.save v(q1) v(plate) v(e) i(vdriver) i(vplate) i(venable_load)
+.option reltol=1e-4
+.tran 0.05n 300n uic
+
+* plate edges and delay from q1, at the cycle after 200 ns
+.meas tran plate_fall trig v(plate) val={0.9*vdd} td=200n fall=1 targ v(plate) val={0.1*vdd} td=200n fall=1
+.meas tran plate_rise trig v(plate) val={0.1*vdd} td=200n rise=1 targ v(plate) val={0.9*vdd} td=200n rise=1
+.meas tran delay_fall trig v(q1) val={vdd/2} td=200n fall=1 targ v(plate) val={vdd/2} td=200n fall=1
+.meas tran delay_rise trig v(q1) val={vdd/2} td=200n rise=1 targ v(plate) val={vdd/2} td=200n rise=1
+.meas tran plate_fall_ns param='plate_fall*1e9'
+.meas tran plate_rise_ns param='plate_rise*1e9'
+.meas tran delay_fall_ns param='delay_fall*1e9'
+.meas tran delay_rise_ns param='delay_rise*1e9'
+.meas tran delay_ns param='max(delay_fall_ns, delay_rise_ns)'
+
+* enable window against the plate-low interval
+.meas tran window_open trig v(plate) val={0.1*vdd} td=200n fall=1 targ v(e) val={vdd/2} td=200n rise=1
+.meas tran window_close trig v(e) val={vdd/2} td=200n fall=1 targ v(plate) val={0.1*vdd} td=200n rise=1
+.meas tran window trig v(e) val={vdd/2} td=200n rise=1 targ v(e) val={vdd/2} td=200n fall=1
+.meas tran window_open_ns param='window_open*1e9'
+.meas tran window_close_ns param='window_close*1e9'
+.meas tran window_ns param='window*1e9'
+
+* supply over two cycles, less the charge that the plate load and the enable load take on their rising
+* edges. Each window runs from the load at rest low to at rest high, as the find lines show.
+.meas tran supply_a avg i(vdriver) from=200n to=300n
+.meas tran plate_low find v(plate) at=234n
+.meas tran plate_high find v(plate) at=261n
+.meas tran plate_charge integ i(vplate) from=234n to=261n
+.meas tran enable_low find v(e) at=212n
+.meas tran enable_high find v(e) at=234.5n
+.meas tran enable_charge integ i(venable_load) from=212n to=234.5n
+.meas tran driver_uw param='supply_a*vdd*1e6'
+.meas tran plate_load_uw param='plate_charge*vdd*20e6*1e6'
+.meas tran enable_load_uw param='enable_charge*vdd*20e6*1e6'
+.meas tran driver_own_uw param='driver_uw-plate_load_uw-enable_load_uw'
+.end

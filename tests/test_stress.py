@@ -1,0 +1,78 @@
+import numpy
+import pytest
+
+from pump import spice, stress
+
+TIME = numpy.linspace(0, 10e-6, 1001)
+
+
+def ramp(peak, at):
+    """A triangle that reaches peak at time at."""
+    return peak * numpy.clip(1 - numpy.abs(TIME - at) / 2e-6, 0, None)
+
+
+def test_kinds():
+    assert stress.kind("sky130_fd_pr__pfet_g5v0d10v5") == "pmos"
+    assert stress.kind("sky130_fd_pr__nfet_01v8") == "nmos"
+    assert stress.kind("sky130_fd_pr__model__parasitic__diode_pw2dn") == "well"
+    assert stress.kind("sky130_fd_pr__diode_pd2nw_05v5") == "diode"
+    assert stress.kind("sky130_fd_pr__cap_mim_m3_1") == "mim"
+    assert stress.kind("sky130_fd_pr__res_xhigh_po") is None
+
+
+def test_gate_and_drain_known_answer():
+    devices = [("x.m", "sky130_fd_pr__pfet_g5v0d10v5", ["d", "g", "s", "b"])]
+    waves = {"v(d)": ramp(1.0, 3e-6), "v(g)": ramp(-4.0, 5e-6), "v(s)": ramp(6.0, 5e-6), "v(b)": ramp(6.0, 5e-6)}
+    found = stress.worst(stress.pairs(devices), waves, TIME)
+    assert found["gate"][0] == pytest.approx(10.0)
+    assert found["gate"][3] == pytest.approx(5e-6)
+    assert found["drain"][0] == pytest.approx(6.0)
+
+
+def test_worst_is_kept_in_either_order():
+    first = ("x.first", "sky130_fd_pr__nfet_01v8", ["d1", "g1", "0", "0"])
+    second = ("x.second", "sky130_fd_pr__nfet_01v8", ["d2", "g2", "0", "0"])
+    waves = {"v(d1)": ramp(1.0, 2e-6), "v(g1)": ramp(2.0, 2e-6), "v(d2)": ramp(3.0, 4e-6), "v(g2)": ramp(1.5, 4e-6)}
+    for devices in ([first, second], [second, first]):
+        found = stress.worst(stress.pairs(devices), waves, TIME)
+        assert found["drain"][:2] == (pytest.approx(3.0), "x.second")
+        assert found["gate"][0] == pytest.approx(2.0)
+        assert found["gate"][1] == "x.first"
+
+
+def test_forward_bias_sign_follows_the_device():
+    zero = numpy.zeros_like(TIME)
+    body_high = {"v(d)": zero, "v(g)": zero, "v(s)": zero, "v(b)": ramp(0.5, 1e-6)}
+    nmos = [("x.n", "sky130_fd_pr__nfet_g5v0d10v5", ["d", "g", "s", "b"])]
+    pmos = [("x.p", "sky130_fd_pr__pfet_g5v0d10v5", ["d", "g", "s", "b"])]
+    assert stress.worst(stress.pairs(nmos), body_high, TIME)["forward"][0] == pytest.approx(0.5)
+    # the same voltages reverse-bias a pmos, whose forward bias is then never above 0
+    assert stress.worst(stress.pairs(pmos), body_high, TIME)["forward"][0] == pytest.approx(0.0)
+
+
+def test_steady_window_and_circuit_diode():
+    devices = [("x.m", "sky130_fd_pr__pfet_01v8", ["d", "g", "s", "b"]),
+               ("x.start", "sky130_fd_pr__diode_pd2nw_05v5", ["a", "c"])]
+    waves = {"v(d)": ramp(0.2, 9.8e-6), "v(g)": 0 * TIME, "v(s)": 0 * TIME, "v(b)": 0 * TIME,
+             "v(a)": ramp(0.8, 1e-6), "v(c)": 0 * TIME}
+    found = stress.worst(stress.pairs(devices), waves, TIME)
+    # the start-up diode conducts early by design, so it counts only in the steady window
+    assert found["forward"][:2] == (pytest.approx(0.2), "x.m")
+    assert found["forward_steady"][0] == pytest.approx(0.2, abs=0.01)
+
+
+def test_missing_node_fails():
+    devices = [("x.m", "sky130_fd_pr__pfet_01v8", ["d", "g", "s", "b"])]
+    with pytest.raises(spice.SimulationError, match="no waveform"):
+        stress.worst(stress.pairs(devices), {"v(d)": TIME}, TIME)
+
+
+def test_unknown_kit_device_fails():
+    with pytest.raises(Exception, match="no stress rule"):
+        stress.pairs([("x.r", "sky130_fd_pr__res_high_po", ["a", "b"])])
+
+
+def test_bench_places_the_top_cell():
+    label, nodes, model = stress.device_under_test(stress.BENCH.read_text())
+    assert (label, model) == ("xdut", "decant_pump")
+    assert len(nodes) == 5
