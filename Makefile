@@ -3,9 +3,9 @@ CORNER ?= tt
 
 .PHONY: load test unit signoff tables blocks clean
 
-# the main job: the whole pump at one corner
+# the main job: the whole pump at one corner, without the mismatch samples
 load:
-	signoff sim signoff/pump.toml load --corner $(CORNER)
+	signoff sim signoff/pump.toml load --corner $(CORNER) --samples 0
 
 # the project's tests: unit tests, then every configuration signed off whole
 test: unit signoff

@@ -44,12 +44,20 @@ Driver power read wrong by up to 0.5 uW
    from rest to rest, runs at reltol = 1e-4 and limits the step to 0.05 ns.
 
 Enable NOR pull-up node pumped past the rails
-   The node between the two series PMOS of the enable NOR floats while q is high, and the channel
-   charge of the long plate-gated device lands on it at every plate edge. In the first order it
-   rose 0.59 V above VDD and forward-biased a drain junction (stress testbench, tt, 20 uA). With the
-   two devices swapped it fell to -6 V at the fast plate edges of stage 3, which would overstress
-   the gate of a core device, so the first order was kept and the 0.59 V stands as an open
-   forward-bias finding.
+   The node between the two series PMOS of the enable NOR floats while q is high, and the long
+   plate-gated PMOS hands half of its channel charge to it at every plate edge. It rose 0.66 V above
+   VDD and forward-biased a drain junction every cycle (stress testbench, tt and fast). With the two
+   PMOS swapped it fell to -6 V at the fast plate edges of stage 3, which would overstress a core
+   gate, and a limiter with its gate at VSS in place of the long device opened the window before
+   the plate reached 10 %. The first order is kept and the node carries a 2.5/1.2 MOS capacitor of
+   about 25 fF, which holds it inside the rails with the window figures unchanged.
+
+Clock generator squaring node dips below ground
+   The fast falling edge of the ramp node reaches the long 0.42/1.2 squaring inverter, whose
+   channel charge and gate overlap pull its output 0.58 V below ground for a few hundred
+   picoseconds every cycle (stress testbench, tt, -40 C, 20 uA). A capacitor on that node would
+   slow the undelayed phase edge and eat the non-overlap gap, so the dip is not mended yet and stands
+   in the list of open items.
 
 Stage and transfer pair
 -----------------------
@@ -100,3 +108,17 @@ Driver output floated between phases
    precharge gate pull-up moved both by 0.12 V. The output gates are now driven from the delayed
    phase and a copy of it a few hundred picoseconds later, which leaves the plate undriven only for
    that long.
+
+Supply power depends on the simulator step
+   At tt and 20 uA the whole pump settles to a different periodic state for each choice of
+   maximum step and integration method, with the same netlist. Supply power came out between
+   223 and 379 uW and efficiency between 37 and 61 % over trapezoidal and Gear integration,
+   maximum steps of 0.1 to 1 ns, reltol down to 1e-4 and vntol down to 1e-9. A run continued from
+   another run's final state drifts to its own step's state, so the spread is numerical and not a
+   second operating point of the circuit. In every run the stage chain takes 5 to 20 uA more or
+   less from VDD than the load and the reference returns draw, which is the size of the spread,
+   and the pump node of stage 1 dips by a different amount below VDD when its plate falls. Widening
+   the non-overlap gap to 4.3 ns and changing the kit's channel-charge partition did not remove
+   it. The cause is not found. The load testbench uses the trapezoidal method with a 1 ns maximum
+   step, whose results at tt fell between 253 and 285 uW over six runs with different tolerances.
+   Every figure of supply power and efficiency carries this uncertainty until the cause is found.

@@ -50,8 +50,8 @@ for every one of them and no requirement was eased. A later review of the plan a
        forward-biases for microseconds.
      - Breaks the circuit in silicon, unseen by the locked rows.
      - Each pull-down and level-shifter p-well has its own deep n-well tied to its own reference.
-     - Stress testbench forward_v from an all-zero start. The EN-low run is listed open under
-       finding 10.
+     - Stress testbench forward_v from an all-zero start, and the row stop_forward after EN
+       falls.
    * - 5
      - At start-up the output is at 0 V while the stage-3 pump node is kicked by its plate, which
        can put about 5.8 V across a stage-3 transfer gate at ff, -40 C, no load.
@@ -99,5 +99,6 @@ for every one of them and no requirement was eased. A later review of the plan a
        1 us they forward-bias into the n-well at the output, which injects into the substrate.
      - Breaks the no-forward-bias requirement after every stop.
      - Not fixed yet. A channel path from each pump node to its stage node while EN is low is the
-       candidate.
-     - Listed open in signoff/pending. The EN-low run of the load testbench is not built yet.
+       candidate, within the stress limits.
+     - Row stop_forward of the project's configuration (stress testbench with EN falling at 8 us,
+       20 uA, tt, at most 0.3 V), open in signoff/pending until the fix lands.

@@ -1,8 +1,8 @@
-"""Stress testbench: the worst terminal voltages of every device over start-up and steady state.
+"""Stress testbench: the worst terminal voltages of every device over start-up, steady state and stop.
 
 Run by signoff as a command testbench. It flattens the netlist that signoff supplies under the top cell,
 simulates the pump testbench at the row's load, and prints gate_v, drain_v, forward_v, forward_steady_v
-and mim_v.
+and mim_v, and forward_stop_v where the row lowers EN during the run.
 """
 
 import os
@@ -18,6 +18,15 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tb" / "pump_bench.sp"
 TOP = ROOT / "circuit" / "decant_pump.sp"
 STEADY_S = 1e-6
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number with an optional scale suffix (8u, 1.5meg, 20e-6)."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*\s*", str(text), re.I)
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match[1]) * SUFFIXES.get((match[2] or "").lower(), 1.0)
 
 
 def kind(model):
@@ -77,15 +86,21 @@ def pairs(devices):
     return watched
 
 
-def worst(watched, waves, time, steady_s=STEADY_S):
+def worst(watched, waves, time, steady_s=STEADY_S, stop_s=None):
     """{figure: (value, device, label, time)} over the whole run, with forward_steady over the last steady_s.
 
     gate, drain and mim take the magnitude; forward and diode take the signed p-to-n voltage, so a
-    reverse-biased junction never counts.
+    reverse-biased junction never counts. Where EN falls at stop_s inside the run, the steady window
+    ends there, and forward_stop covers every junction from stop_s to the end.
     """
     if len(time) < 2 or not numpy.all(numpy.diff(time) >= 0):
         raise spice.SimulationError("the time vector is missing or not monotonic")
-    steady = time >= time[-1] - steady_s
+    stopping = bool(stop_s is not None and stop_s < time[-1])
+    if stopping and stop_s - steady_s < time[0]:
+        raise spice.SimulationError(f"EN falls at {stop_s:g} s, before a steady window of {steady_s:g} s")
+    end = stop_s if stopping else time[-1]
+    steady = (time >= end - steady_s) & (time <= end)
+    after = time >= stop_s if stopping else None
     found = {}
 
     def voltage(node):
@@ -111,7 +126,10 @@ def worst(watched, waves, time, steady_s=STEADY_S):
             keep("forward", difference[index], path, label, time[index])
         index = int(numpy.argmax(numpy.where(steady, difference, -numpy.inf)))
         keep("forward_steady", difference[index], path, label, time[index])
-    for figure in ("gate", "drain", "forward", "forward_steady"):
+        if stopping:
+            index = int(numpy.argmax(numpy.where(after, difference, -numpy.inf)))
+            keep("forward_stop", difference[index], path, label, time[index])
+    for figure in ("gate", "drain", "forward", "forward_steady") + (("forward_stop",) if stopping else ()):
         if figure not in found:
             raise spice.SimulationError(f"the netlist has no device for the figure {figure}")
     return found
@@ -125,6 +143,7 @@ def main():
     if not re.search(r"(?m)^\.param\s+iload\s*=", Path(header).read_text()):
         print("stress: the header sets no iload; the rows give it in 'at'", file=sys.stderr)
         return 2
+    stop_s = spice_number(os.environ["SIGNOFF_ENABLE_OFF"]) if os.environ.get("SIGNOFF_ENABLE_OFF") else None
 
     text = "\n".join(Path(path).read_text() for path in (cells, TOP))
     label, nodes, top = device_under_test(BENCH.read_text())
@@ -134,6 +153,7 @@ def main():
 
     body = "\n".join([
         "* decant-pump stress testbench",
+        ".param enable_off=1",
         f".include {header}",
         f".include {cells}",
         f".include {TOP}",
@@ -147,10 +167,10 @@ def main():
     ])
     spice.run(body, folder, "stress")
     waves = spice.read_raw(Path(folder) / "stress.raw")
-    found = worst(watched, waves, waves["time"])
+    found = worst(watched, waves, waves["time"], stop_s=stop_s)
 
     print(f"devices = {len(devices)}")
-    for figure in ("gate", "drain", "forward", "forward_steady", "mim"):
+    for figure in ("gate", "drain", "forward", "forward_steady", "forward_stop", "mim"):
         if figure in found:
             value, path, pair, when = found[figure]
             print(f"{figure}_v = {value:.4f}")

@@ -1,6 +1,6 @@
 * decant-pump load testbench: start-up, output, ripple and efficiency at iload
 
-.param vdd=1.8 iload=20u
+.param vdd=1.8 iload=20u enable_off=1
 .include ../circuit/decant_pump.sp
 .include pump_bench.sp
 

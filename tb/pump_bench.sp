@@ -1,6 +1,6 @@
 * supply, clock and load of the whole pump, shared by the pump testbenches
 
-.param tstop=12u enable_off=1
+.param tstop=12u
 .param clock_period=50n clock_edge=1n
 
 * supply ramps in 10 ns, every node starts at 0 V

@@ -76,3 +76,33 @@ def test_bench_places_the_top_cell():
     label, nodes, model = stress.device_under_test(stress.BENCH.read_text())
     assert (label, model) == ("xdut", "decant_pump")
     assert len(nodes) == 5
+
+
+def test_spice_numbers():
+    assert stress.spice_number("8u") == pytest.approx(8e-6)
+    assert stress.spice_number("1.5meg") == pytest.approx(1.5e6)
+    assert stress.spice_number("20e-6") == pytest.approx(20e-6)
+    assert stress.spice_number("3m") == pytest.approx(3e-3)
+    with pytest.raises(ValueError):
+        stress.spice_number("eight")
+
+
+def test_stop_window_counts_only_after_enable_falls():
+    devices = [("x.early", "sky130_fd_pr__pfet_01v8", ["d1", "g", "s", "b"]),
+               ("x.late", "sky130_fd_pr__pfet_01v8", ["d2", "g", "s", "b"])]
+    zero = 0 * TIME
+    waves = {"v(d1)": ramp(0.5, 4.5e-6), "v(d2)": ramp(0.4, 8e-6), "v(g)": zero, "v(s)": zero, "v(b)": zero}
+    found = stress.worst(stress.pairs(devices), waves, TIME, stop_s=6e-6)
+    assert found["forward_stop"][:2] == (pytest.approx(0.4), "x.late")
+    assert found["forward"][:2] == (pytest.approx(0.5), "x.early")
+    # the steady window is the microsecond before EN falls, where the early bump is still falling
+    assert found["forward_steady"][:2] == (pytest.approx(0.375), "x.early")
+    assert "forward_stop" not in stress.worst(stress.pairs(devices), waves, TIME)
+
+
+def test_stop_before_any_steady_window_fails():
+    devices = [("x.m", "sky130_fd_pr__pfet_01v8", ["d", "g", "s", "b"])]
+    zero = 0 * TIME
+    waves = {"v(d)": zero, "v(g)": zero, "v(s)": zero, "v(b)": zero}
+    with pytest.raises(spice.SimulationError, match="before a steady window"):
+        stress.worst(stress.pairs(devices), waves, TIME, stop_s=0.5e-6)
