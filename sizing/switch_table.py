@@ -27,7 +27,7 @@ THRESHOLD_CURRENT = 1e-6
 THRESHOLD_ASPECT = 20.0
 RAMP = 1e6
 
-# plan figures for a 10/0.5 pfet at ss, -40 C: |vgs|, |vsb|, ohm
+# known on-resistance of a 10/0.5 pfet at ss, -40 C and 0.1 V across it: |vgs|, |vsb|, ohm
 ANCHORS = ((1.42, 0.0, 3.7e3), (1.33, 0.0, 5.8e3), (1.62, 0.0, 2.1e3), (1.62, 1.62, 9.3e3))
 ANCHOR_TOLERANCE = 0.05
 
@@ -192,7 +192,7 @@ def main():
         good = abs(found / expected - 1) <= ANCHOR_TOLERANCE
         failures += not good
         print(f"10/0.5 pfet ss -40 C |vgs| {vgs:.2f} V |vsb| {bias:.2f} V: {found / 1e3:.2f} kohm "
-              f"(plan {expected / 1e3:.1f} kohm) {'ok' if good else 'MISMATCH'}")
+              f"(expected {expected / 1e3:.1f} kohm) {'ok' if good else 'MISMATCH'}")
     for row in rows["vth"]:
         print("vth", *row)
     for corner, (process, vdd, temp) in CORNERS.items():

@@ -33,7 +33,52 @@ under the 1.98 V corner of the supply range.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistor netlists with junction areas and estimated
+wire loads, no extracted layout), from the `signoff run` that CI made on commit 6db6a67. Typical is
+tt, 1.8 V, 27 C. Slow is ss, 1.62 V, -40 C with low R and C. Fast is ff, 1.98 V, 125 C with high R
+and C. The load is 20 uA into 20 pF.
+
+| Figure | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| Output voltage (V) | at least 4.6 | 6.72 | 5.86 | 7.37 | met |
+| Output at VDD 1.62 V, worse of -40 and 125 C (V) | at least 4.6 | 5.93 | 5.86 | 6.00 | met |
+| Settling to 90 % after clock start (us) | at most 10 | 2.31 | 6.96 | 1.61 | met |
+| Ripple, peak to peak (mV) | at most 60 | 10.6 | 10.4 | 14.6 | met |
+| Ripple with mismatch, 10 fixed seeds (mV) | at most 60 | 10.3 to 11.4 | | | met |
+| Supply power (uW) | at most 400, tt | 270 | 267 | 463 | met |
+| Efficiency (%) | at least 35, tt | 49.7 | 44.0 | 31.8 | met |
+| Gate-source, gate-drain or gate-well voltage, 0 and 20 uA, -40 and 125 C (V) | at most 5.5 | 4.22 | 3.97 | 4.63 | met |
+| Drain-source voltage, same runs (V) | at most 10.5 | 3.71 | 3.35 | 4.08 | met |
+| Output at VDD 1.4 V, stretch (V) | at least 4.0 | 4.68 | | | met |
+| Junction forward bias after EN falls, 20 uA (V) | at most 0.3 | 0.90 | | | missed, open |
+| Model against transistors (mV) | at most 150 | | | | not built |
+
+Supply power and efficiency are judged at tt only. The fast-corner figures are given for reference.
+The simulated supply power at tt moves by up to about 150 uW with the simulator's step and method
+(see the design notes), so those two figures carry that uncertainty. The stress testbench also
+measures junction forward bias, which no locked row judges: up to 1.43 V during start-up (fast,
+-40 C, no load) and 0.60 V in steady state, against 0.3 V for no forward-biased well. Both stand in
+`signoff/pending` with the other open items. The verdict of that run was SIGNOFF OPEN: every
+row that failed is on the pending list, and nothing is signed off yet.
+
+### Block testbenches
+
+Each block has a short testbench with no locked row. These figures come from `make blocks` at tt on
+the schematic (stage 3 at a fixed input with 20 uA out).
+
+| Testbench | Figure | tt | Budget |
+|---|---|---|---|
+| clockgen | both-high gap at q1 and q2 (ns) | 1.49 / 1.51 | 0.5 to 4 |
+| clockgen | lowest phase while EN is low (V) | 1.80 | VDD |
+| driver | plate edge, rise / fall, 10 to 90 % (ns) | 4.10 / 5.08 | |
+| driver | window opens after the plate reaches 10 % (ns) | 1.70 | above 0 |
+| driver | window closes before the plate leaves 10 % (ns) | 3.44 | above 0 |
+| driver | driver power, own logic, 20 MHz (uW) | 6.27 | |
+| stage | step out - in (V) | 1.66 | |
+| stage | reverse charge per cycle (% of forward) | 0.001 | at most 10 |
+| stage | largest junction forward bias, steady (V) | 0.25 | at most 0.3 |
+| stage | precharge gate charge per path (fF) | 36.5 | at most 50 |
+| stage | top-plate parasitic per pump node (fF) | 92 | at most 120 |
 
 ## Tools
 
