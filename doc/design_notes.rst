@@ -2,7 +2,9 @@ Design notes
 ============
 
 Failures met while the blocks were designed, each with its cause and the fix that was kept.
-Figures come from the schematic unless a note says otherwise.
+Every figure here comes from the schematic, from the block testbenches or from whole-pump runs of
+the load and stress testbenches made while the blocks were sized, and the testbench is named where
+it is not the block's own.
 
 Clock generator and drivers
 ---------------------------
