@@ -73,7 +73,7 @@ the schematic (stage 3 at a fixed input with 20 uA out).
 | driver | plate edge, rise / fall, 10 to 90 % (ns) | 4.10 / 5.08 | |
 | driver | window opens after the plate reaches 10 % (ns) | 1.70 | above 0 |
 | driver | window closes before the plate leaves 10 % (ns) | 3.44 | above 0 |
-| driver | driver power, own logic, 20 MHz (uW) | 6.27 | |
+| driver | driver power, own logic, 20 MHz (uW) | 6.26 | |
 | stage | step out - in (V) | 1.66 | |
 | stage | reverse charge per cycle (% of forward) | 0.001 | at most 10 |
 | stage | largest junction forward bias, steady (V) | 0.25 | at most 0.3 |
@@ -106,7 +106,7 @@ such transients and took about 11 minutes on 8 cores.
 | Path | Contents |
 |---|---|
 | circuit/ | one subcircuit a block, and the top cell decant_pump.sp |
-| tb/ | ngspice testbenches: load, clockgen, driver, stage, and the bench shared by load and stress |
+| tb/ | ngspice testbenches: load, clockgen, driver, stage, and the benches they share (pump_bench for load and stress, clock_bench for clockgen and driver) |
 | pump/ | the stress testbench, the netlist flattener and the ngspice runner |
 | sizing/ | scripts that make the gm/ID, switch and delay tables, and the tables they made |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
