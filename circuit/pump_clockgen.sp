@@ -22,9 +22,16 @@ xramp1n ramp1 nand1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xramp1p ramp1 nand1 limit1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 0.42/2.5: 1.08 ns at tt, 1.81 ns at slow, 0.78 ns at fast (starved table), most of the gap
 xlimit1 limit1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 0.42/1.2 both, long so that the slow ramp draws little through them
-xsquare1n square1 ramp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsquare1p square1 ramp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* squaring inverter, each side a short switch at the rail and a 1.05 um limiter at the output
+* A single long gate dumped its channel charge onto square1 at the fast ramp fall and pulled it
+* 0.58 V under ground. The short switches hand little charge over, and the limiters still keep the
+* slow ramp's crowbar current small.
+xsquare1n nfoot1 ramp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsquare1nl square1 vdd nfoot1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.05 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsquare1p pfoot1 ramp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsquare1pl square1 vss pfoot1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.05 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.84/1.2 gate in place of the long squaring gates as the ramp load, which keeps the delay
+xhold1 vss ramp1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdrive1n drive1 square1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdrive1p drive1 square1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * 0.84/1.68: fan-out 9 into about 28 fF of driver inputs, nand and route, 0.14 ns at tt (fan-out table)
@@ -43,8 +50,11 @@ xnand2fn stack2b q1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.1
 xramp2n ramp2 nand2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xramp2p ramp2 nand2 limit2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlimit2 limit2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsquare2n square2 ramp2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsquare2p square2 ramp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsquare2n nfoot2 ramp2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsquare2nl square2 vdd nfoot2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.05 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsquare2p pfoot2 ramp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsquare2pl square2 vss pfoot2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.05 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold2 vss ramp2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdrive2n drive2 square2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdrive2p drive2 square2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xout2n q2 drive2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
