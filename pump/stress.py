@@ -1,8 +1,8 @@
 """Stress testbench: the worst terminal voltages of every device over start-up, steady state and stop.
 
 Run by signoff as a command testbench. It flattens the netlist that signoff supplies under the top cell,
-simulates the pump testbench at the row's load, and prints gate_v, drain_v, forward_v, forward_steady_v
-and mim_v, and forward_stop_v where the row lowers EN during the run.
+simulates the pump testbench at the row's load, and prints gate_v, drain_v, forward_v, forward_steady_v,
+mim_v and core_v, and forward_stop_v where the row lowers EN during the run.
 """
 
 import os
@@ -45,6 +45,11 @@ def kind(model):
     return None
 
 
+def core(model):
+    """True for the kit's 1.8 V core devices (nfet_01v8, pfet_01v8_hvt and the like)."""
+    return "_01v8" in model.removeprefix(netlist.KIT)
+
+
 def device_under_test(bench_text):
     """Instance name, nodes and subcircuit of the testbench line that places the top cell."""
     for line in netlist.logical_lines(bench_text):
@@ -58,7 +63,7 @@ def pairs(devices):
     """The voltage pairs to watch, as (figure, device path, label, plus node, minus node).
 
     gate: gate to source, drain and body; drain: drain to source; forward: p side minus n side of a
-    junction; mim: across a MIM capacitor.
+    junction; mim: across a MIM capacitor; core: every terminal pair of a core device.
     """
     watched = []
     for path, model, nodes in devices:
@@ -73,6 +78,10 @@ def pairs(devices):
                 watched += [("forward", path, "bd", body, drain), ("forward", path, "bs", body, source)]
             else:
                 watched += [("forward", path, "db", drain, body), ("forward", path, "sb", source, body)]
+            if core(model):
+                watched += [("core", path, "gs", gate, source), ("core", path, "gd", gate, drain),
+                            ("core", path, "gb", gate, body), ("core", path, "ds", drain, source),
+                            ("core", path, "db", drain, body), ("core", path, "sb", source, body)]
         elif sort in ("diode", "well"):
             if len(nodes) != 2:
                 raise netlist.NetlistError(f"{path} ({model}) has {len(nodes)} terminals, not 2")
@@ -89,7 +98,7 @@ def pairs(devices):
 def worst(watched, waves, time, steady_s=STEADY_S, stop_s=None):
     """{figure: (value, device, label, time)} over the whole run, with forward_steady over the last steady_s.
 
-    gate, drain and mim take the magnitude; forward and diode take the signed p-to-n voltage, so a
+    gate, drain, mim and core take the magnitude; forward and diode take the signed p-to-n voltage, so a
     reverse-biased junction never counts. Where EN falls at stop_s inside the run, the steady window
     ends there, and forward_stop covers every junction from stop_s to the end.
     """
@@ -117,7 +126,7 @@ def worst(watched, waves, time, steady_s=STEADY_S, stop_s=None):
 
     for figure, path, label, plus, minus in watched:
         difference = voltage(plus) - voltage(minus)
-        if figure in ("gate", "drain", "mim"):
+        if figure in ("gate", "drain", "mim", "core"):
             index = int(numpy.argmax(numpy.abs(difference)))
             keep(figure, abs(difference[index]), path, label, time[index])
             continue
@@ -149,6 +158,8 @@ def main():
     label, nodes, top = device_under_test(BENCH.read_text())
     devices = netlist.flatten(text, top, label, nodes)
     watched = pairs(devices)
+    if not any(figure == "core" for figure, *_ in watched):
+        raise netlist.NetlistError("the netlist has no core device for the figure core_v")
     saved = sorted({node for _, _, _, plus, minus in watched for node in (plus, minus)} - {"0"})
 
     body = "\n".join([
@@ -170,7 +181,7 @@ def main():
     found = worst(watched, waves, waves["time"], stop_s=stop_s)
 
     print(f"devices = {len(devices)}")
-    for figure in ("gate", "drain", "forward", "forward_steady", "forward_stop", "mim"):
+    for figure in ("gate", "drain", "forward", "forward_steady", "forward_stop", "mim", "core"):
         if figure in found:
             value, path, pair, when = found[figure]
             print(f"{figure}_v = {value:.4f}")

@@ -106,3 +106,42 @@ def test_stop_before_any_steady_window_fails():
     waves = {"v(d)": zero, "v(g)": zero, "v(s)": zero, "v(b)": zero}
     with pytest.raises(spice.SimulationError, match="before a steady window"):
         stress.worst(stress.pairs(devices), waves, TIME, stop_s=0.5e-6)
+
+
+def test_core_devices():
+    assert stress.core("sky130_fd_pr__nfet_01v8")
+    assert stress.core("sky130_fd_pr__pfet_01v8_hvt")
+    assert not stress.core("sky130_fd_pr__pfet_g5v0d10v5")
+
+
+def test_core_known_answer_takes_every_pair():
+    devices = [("x.n", "sky130_fd_pr__nfet_01v8", ["d", "g", "s", "b"])]
+    # drain to body is the largest pair here, which the gate and drain figures never look at
+    waves = {"v(d)": ramp(1.9, 5e-6), "v(g)": ramp(1.0, 5e-6), "v(s)": ramp(0.5, 5e-6), "v(b)": ramp(-0.2, 5e-6)}
+    found = stress.worst(stress.pairs(devices), waves, TIME)
+    assert found["core"][:3] == (pytest.approx(2.1), "x.n", "db")
+    assert found["core"][3] == pytest.approx(5e-6)
+    thick = [("x.t", "sky130_fd_pr__nfet_g5v0d10v5", ["d", "g", "s", "b"])]
+    assert "core" not in stress.worst(stress.pairs(thick), waves, TIME)
+
+
+def test_core_worst_is_kept_in_either_order():
+    zero = 0 * TIME
+    low = ("x.low", "sky130_fd_pr__pfet_01v8", ["d1", "g1", "0", "0"])
+    high = ("x.high", "sky130_fd_pr__nfet_01v8", ["d2", "g2", "0", "0"])
+    waves = {"v(d1)": ramp(1.8, 2e-6), "v(g1)": zero, "v(d2)": zero, "v(g2)": ramp(-1.97, 7e-6)}
+    for devices in ([low, high], [high, low]):
+        found = stress.worst(stress.pairs(devices), waves, TIME)
+        assert found["core"][:3] == (pytest.approx(1.97), "x.high", "gs")
+
+
+def test_core_with_a_missing_node_fails():
+    devices = [("x.n", "sky130_fd_pr__nfet_01v8", ["d", "g", "s", "b"])]
+    waves = {"v(d)": TIME, "v(g)": TIME, "v(s)": TIME}
+    with pytest.raises(spice.SimulationError, match="no waveform"):
+        stress.worst(stress.pairs(devices), waves, TIME)
+
+
+def test_core_with_a_garbled_card_fails():
+    with pytest.raises(Exception, match="terminals"):
+        stress.pairs([("x.n", "sky130_fd_pr__nfet_01v8", ["d", "g", "s"])])
