@@ -55,11 +55,31 @@ Enable NOR pull-up node pumped past the rails
    about 25 fF, which holds it inside the rails with the window figures unchanged.
 
 Clock generator squaring node dips below ground
-   The fast falling edge of the ramp node reaches the long 0.42/1.2 squaring inverter, whose
-   channel charge and gate overlap pull its output 0.58 V below ground for a few hundred
+   The fast falling edge of the ramp node reached the long 0.42/1.2 squaring inverter, whose
+   channel charge and gate overlap pulled its output 0.58 V below ground for a few hundred
    picoseconds every cycle (stress testbench, tt, -40 C, 20 uA). A capacitor on that node would
-   slow the undelayed phase edge and eat the non-overlap gap, so the dip is not mended yet and stands
-   in the list of open items.
+   have slowed the undelayed phase edge and eaten the non-overlap gap. Each side of the squaring
+   inverter is now a 0.42/0.15 switch at the rail in series with a 0.42/1.05 limiter whose gate is
+   tied to the other rail, with the limiter at the output. The short switch hands little charge to
+   the output, and the stack still limits the crowbar current of the slow ramp. A 0.84/1.2 MOS
+   capacitor on the ramp node replaces the gate load of the long devices, which keeps the delay.
+   In the clock generator testbench (schematic) the largest forward bias of any clock generator
+   junction over two steady cycles is now 0.16 V at tt (27 and -40 C), 0.12 V at slow, 0.18 V at
+   fast, 0.14 V at sf and 0.11 V at fs, on the NAND and ramp nodes. The both-high gaps are
+   1.53 / 1.49 ns at tt (1.49 / 1.51 ns before), 2.88 / 2.87 ns at slow, 0.98 / 1.00 ns at fast,
+   2.38 / 2.37 ns at sf and 2.33 / 2.30 ns at fs, and the generator's supply at tt rose from 5.5
+   to 6.3 uW. In the stress testbench (tt, -40 C, 20 uA) the worst steady junction is no longer in
+   the clock generator (see the next note).
+
+Enable NOR output dips below ground in the whole pump
+   With the squaring node mended, the stress testbench (tt, -40 C, 20 uA, schematic) finds the
+   worst steady forward bias at the drain of the q-gated NMOS of the enable NOR in the driver of
+   plate b2, 0.48 V, against 0.3 V. The same node in the driver of plate a2 falls about 0.49 V under
+   ground at start-up and puts 2.29 V across drain and body of the plate-gated PMOS, the largest
+   voltage on any core device in that run (1.95 V is the kit's model range). The driver testbench shows only 0.10 V under
+   ground at that node, with a 1 nF pump node behind the plate. The likely cause is the channel
+   charge of the 2 um plate-gated NMOS, which the falling plate dumps onto the output while only
+   the weak 0.42/3 pull-up holds it, as at the squaring node. It is not mended yet.
 
 Stage and transfer pair
 -----------------------
