@@ -81,6 +81,15 @@ Enable NOR output dips below ground in the whole pump
    charge of the 2 um plate-gated NMOS, which the falling plate dumps onto the output while only
    the weak 0.42/3 pull-up holds it, as at the squaring node. It is not mended yet.
 
+Core devices see more than the kit's 1.95 V
+   The stress testbench prints core_v, the largest voltage across any terminal pair of any 01v8
+   device over the whole run. The kit's models of those devices reach 1.95 V, and no row judges
+   the figure. On the schematic it is 2.29 V at tt (-40 C, 20 uA), 2.47 V at fast (-40 C, no load)
+   and 2.97 V at fast (125 C, no load). At tt and at fast, -40 C, it is the enable NOR output of a
+   driver under ground at start-up (previous note). At fast, 125 C, it is the node between the
+   starved delay NMOS of the driver of plate b2 and its limiter, which rises to about 1.84 V every
+   cycle and once, at 5.58 us, to 2.97 V for a few nanoseconds. That spike is not explained yet.
+
 Stage and transfer pair
 -----------------------
 
