@@ -95,6 +95,18 @@ def pairs(devices):
     return watched
 
 
+def middle_nodes(devices):
+    """Nodes that only MIM capacitors touch, such as the middle of a series pair, which have no DC path."""
+    touching = {}
+    for _, model, nodes in devices:
+        for node in nodes:
+            touching.setdefault(node, set()).add(kind(model))
+    middles = sorted(node for node, kinds in touching.items() if node != "0" and kinds == {"mim"})
+    if not middles:
+        raise netlist.NetlistError("the netlist has no node between MIM capacitors alone")
+    return middles
+
+
 def worst(watched, waves, time, steady_s=STEADY_S, stop_s=None):
     """{figure: (value, device, label, time)} over the whole run, with forward_steady over the last steady_s.
 
@@ -162,6 +174,10 @@ def main():
         raise netlist.NetlistError("the netlist has no core device for the figure core_v")
     saved = sorted({node for _, _, _, plus, minus in watched for node in (plus, minus)} - {"0"})
 
+    # start every floating middle node off its divided value, as process charging could leave it
+    offset = os.environ.get("SIGNOFF_MIDDLE_OFFSET")
+    starts = [f".ic v({node})={spice_number(offset):g}" for node in middle_nodes(devices)] if offset else []
+
     body = "\n".join([
         "* decant-pump stress testbench",
         ".param enable_off=1",
@@ -169,6 +185,7 @@ def main():
         f".include {cells}",
         f".include {TOP}",
         f".include {BENCH}",
+        *starts,
         ".save " + " ".join(f"v({node})" for node in saved),
         ".control",
         "set filetype=binary",
@@ -181,6 +198,8 @@ def main():
     found = worst(watched, waves, waves["time"], stop_s=stop_s)
 
     print(f"devices = {len(devices)}")
+    if starts:
+        print(f"# {len(starts)} middle nodes start at {spice_number(offset):g} V")
     for figure in ("gate", "drain", "forward", "forward_steady", "forward_stop", "mim", "core"):
         if figure in found:
             value, path, pair, when = found[figure]

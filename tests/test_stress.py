@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from pump import spice, stress
+from pump import netlist, spice, stress
 
 TIME = numpy.linspace(0, 10e-6, 1001)
 
@@ -145,3 +145,18 @@ def test_core_with_a_missing_node_fails():
 def test_core_with_a_garbled_card_fails():
     with pytest.raises(Exception, match="terminals"):
         stress.pairs([("x.n", "sky130_fd_pr__nfet_01v8", ["d", "g", "s"])])
+
+
+def test_middle_nodes_are_those_only_mims_touch():
+    devices = [("x.xupper.xc", "sky130_fd_pr__cap_mim_m3_1", ["x.top", "x.middle"]),
+               ("x.xlower.xc", "sky130_fd_pr__cap_mim_m3_1", ["x.middle", "x.bottom"]),
+               ("x.xswitch", "sky130_fd_pr__pfet_g5v0d10v5", ["x.top", "x.gate", "x.bottom", "x.top"])]
+    assert stress.middle_nodes(devices) == ["x.middle"]
+    assert stress.middle_nodes(list(reversed(devices))) == ["x.middle"]
+
+
+def test_no_middle_node_fails():
+    devices = [("x.xc", "sky130_fd_pr__cap_mim_m3_1", ["x.top", "0"]),
+               ("x.xswitch", "sky130_fd_pr__pfet_g5v0d10v5", ["x.top", "x.gate", "0", "x.top"])]
+    with pytest.raises(netlist.NetlistError):
+        stress.middle_nodes(devices)
