@@ -5,21 +5,24 @@
 * per diffusion, and a or b takes the inner diffusions of a multi-finger switch
 
 * path a
-* 28/0.5: 1.3 kohm at |vgs| 1.42 V and 4.1 kohm at 1.25 V, ss -40 C (switch table)
-xprecharge_a a ga in wa sky130_fd_pr__pfet_g5v0d10v5 w=28 l=0.5 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+* 36/0.5: at sf -40 C the one-step gate drive leaves it near threshold, and 28 um fell short
+xprecharge_a a ga in wa sky130_fd_pr__pfet_g5v0d10v5 w=36 l=0.5 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
 * 2/0.5: 18 kohm at |vgs| 1.42 V, ss -40 C (switch table)
 xwell_to_node_a wa eap a wa sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1/0.5: its drain overlap couples the fall of ga into the well, so it is kept small
 xwell_to_input_a wa ga in wa sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 6 fF: the rise of eap lifts the well by about what the fall of ga then takes off it
+xbalance_a eap wa sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 * 4/0.5: 9.1 kohm at |vgs| 1.42 V, ss -40 C (switch table)
 xpull_up_a ga eap a wa sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 2/0.5: 3.1 kohm at |vgs| 1.42 V, ss -40 C (switch table)
 xpull_down_a ga eap ref ref sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * path b
-xprecharge_b b gb in wb sky130_fd_pr__pfet_g5v0d10v5 w=28 l=0.5 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xprecharge_b b gb in wb sky130_fd_pr__pfet_g5v0d10v5 w=36 l=0.5 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
 xwell_to_node_b wb ebp b wb sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwell_to_input_b wb gb in wb sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbalance_b ebp wb sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xpull_up_b gb ebp b wb sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpull_down_b gb ebp ref ref sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -60,4 +63,7 @@ xdeep vss ref sky130_fd_pr__model__parasitic__diode_ps2dn area=100 perim=40
 * bottom plate of the upper coupling capacitor
 cmid_a ea_mid vss 4f
 cmid_b eb_mid vss 4f
+* bottom plate of the balance capacitor
+cbalance_a wa vss 1f
+cbalance_b wb vss 1f
 .ends pump_stage
