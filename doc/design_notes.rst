@@ -85,16 +85,50 @@ Wide well switch to the input coupled the well down
    because its drain overlap couples the fall of the precharge gate into the well. It is 1 um.
 
 Well kicked down when the window opens
-   The fall of the precharge gate kicks the switched well down through the gate-to-body
-   capacitance of the precharge switch, after the well switch to the pump node has turned off.
-   This causes about 0.13 V of the in-to-well forward bias. The small well switch to the input and
-   the 2 um pull-down hold it under 0.3 V in the stage testbench.
+   The switched well follows its pump node through the well switch to the node until the window
+   opens, and at 20 uA the node sits about 0.11 V under the input once its plate has fallen. When
+   the window opens, the fall of the precharge gate then kicks the well a further 0.14 V down
+   through the gate-to-body capacitance of the precharge switch, after the well switch to the node
+   has turned off. The in-to-well forward bias was 0.245 V in the stage testbench (tt, stage 1,
+   schematic). A 6 fF MIM capacitor from the level-shifted enable to the well (1.6 um square) now
+   lifts the well on the rise of the enable, just before the gate falls, by about as much as the
+   gate then takes off it. With the 36 um precharge switch the bias falls from 0.261 to 0.141 V in
+   the same stage testbench. The rest is the dip of the pump node itself, which the well follows
+   before the window opens.
+
+Larger balance capacitors overshot at the window close
+   At the close the enable falls about 0.5 ns before the gate rises, so the balance capacitor
+   kicks the well down before the gate lifts it. With 10 fF and 20 fF the close, not the opening,
+   set the forward bias, at 0.18 and 0.28 V (stage testbench, tt, stage 1, 28 um switch).
 
 First switch sizing settled too slowly at slow
    With 18 um precharge and 12 um transfer switches the whole pump settled in 9.4 us at the slow
    corner. Start-up is current-limited there, because the one-step gate drive of stages 2 and 3
    falls to about the threshold while the 20 pF load charges, and at 40 uA the step collapsed to
    1.0 V. The switches are 28 um and 16 um.
+
+Pump fell short at the sf crossing
+   At sf (1.62 V, -40 C, low R and C) the whole pump gave 5.00 V still rising at 12 us, 9.86 us
+   of settling, 64 mV of ripple and 30.3 % efficiency (load testbench, sf, schematic, 28 um
+   precharge switches). Over 11 to 12 us the steps were 1.35, 1.23 and 0.79 V. The stage-3 pump
+   node fell to 0.88 V under n2 when its plate fell and ended its window 0.6 V short of n2, with
+   1.26 V of gate drive. The gate drive of stages 2 and 3 is the step of the stage below, and at
+   -40 C a drive of 1.25 to 1.35 V leaves the precharge switch near threshold, where its current
+   grows about exponentially with the drive and hardly with its drain voltage. A short step in
+   one stage therefore weakens the next, and the shortfall compounds up the chain. The level
+   shifters, the gate pull-down and the window were not the limit: the precharge gate reached
+   the reference within about 1 ns of the enable at every stage. At a fixed input of 1.30 V
+   steps (stage testbench, sf, stage 3) a 40 um precharge switch raised the step by 47 mV, a
+   4 um pull-down by 11 mV and a 20 um transfer switch by 2 mV, and at 40 uA and stage 2 the
+   40 um switch held a step of 1.21 V where 28 um gave 0.91 V. Start-up is current-limited at
+   sf: the output rose at 0.35 V/us for the whole run, because stage 2 works at a drive of about
+   1.3 V throughout. The precharge switches are 36 um, which keeps the precharge gate at
+   47 fF at tt (stage testbench, stage 1), under its 50 fF budget. Why sf is so much worse than fs
+   (5.95 V and 3.38 us, load testbench, fs, schematic, 28 um) is not settled.
+
+Wider well switch to the input cost step at sf
+   A 2 um well switch to the input lowered the stage-3 step at sf by 27 mV and raised the forward
+   bias from 0.273 to 0.283 V (stage testbench, sf, stage 3 at 1.30 V steps). It stays 1 um.
 
 Differences written inside a loop read wrong
    The expression v(x,y) inside a foreach loop of the stage testbench gave a wrong coupling
