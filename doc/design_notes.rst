@@ -108,23 +108,32 @@ First switch sizing settled too slowly at slow
    1.0 V. The switches are 28 um and 16 um.
 
 Pump fell short at the sf crossing
-   At sf (1.62 V, -40 C, low R and C) the whole pump gave 5.00 V still rising at 12 us, 9.86 us
-   of settling, 64 mV of ripple and 30.3 % efficiency (load testbench, sf, schematic, 28 um
-   precharge switches). Over 11 to 12 us the steps were 1.35, 1.23 and 0.79 V. The stage-3 pump
-   node fell to 0.88 V under n2 when its plate fell and ended its window 0.6 V short of n2, with
-   1.26 V of gate drive. The gate drive of stages 2 and 3 is the step of the stage below, and at
-   -40 C a drive of 1.25 to 1.35 V leaves the precharge switch near threshold, where its current
-   grows about exponentially with the drive and hardly with its drain voltage. A short step in
-   one stage therefore weakens the next, and the shortfall compounds up the chain. The level
-   shifters, the gate pull-down and the window were not the limit: the precharge gate reached
-   the reference within about 1 ns of the enable at every stage. At a fixed input of 1.30 V
-   steps (stage testbench, sf, stage 3) a 40 um precharge switch raised the step by 47 mV, a
-   4 um pull-down by 11 mV and a 20 um transfer switch by 2 mV, and at 40 uA and stage 2 the
-   40 um switch held a step of 1.21 V where 28 um gave 0.91 V. Start-up is current-limited at
-   sf: the output rose at 0.35 V/us for the whole run, because stage 2 works at a drive of about
-   1.3 V throughout. The precharge switches are 36 um, which keeps the precharge gate at
-   47 fF at tt (stage testbench, stage 1), under its 50 fF budget. Why sf is so much worse than fs
-   (5.95 V and 3.38 us, load testbench, fs, schematic, 28 um) is not settled.
+   At sf (1.62 V, -40 C, low R and C) the whole pump gave 5.00 V still rising at 12 us, 9.86 us of
+   settling, 64 mV of ripple and 30.3 % efficiency (load testbench, sf, schematic, 28 um precharge
+   switches). Over 11 to 12 us the steps were 1.35, 1.23 and 0.79 V. The stage-3 pump node fell to
+   0.88 V under n2 when its plate fell and ended its window 0.6 V short of n2, with 1.26 V of gate
+   drive. The cause is the g5v0d10v5 PMOS, which the kit makes slower at sf than at ss. Its
+   threshold magnitude rises by 80 mV at sf against 40 mV at ss, and its mobility falls by 10 %
+   against 7 % (sw_vth0 and sw_u0 of the kit's continuous corner parameters), while the NMOS is
+   fast at sf. The gate drive of stages 2 and 3 is the step of the stage below, and at -40 C a
+   drive of 1.25 to 1.35 V leaves the precharge switch near threshold, where its current grows
+   about exponentially with the drive and hardly with its drain voltage. The extra 40 mV of
+   threshold therefore costs several times the current, a short step in one stage weakens the next,
+   and the shortfall compounds up the chain. Start-up is current-limited: the output rose at about
+   0.35 V/us for the whole run. The level shifters, the gate pull-down and the window were not the
+   limit, because the precharge gate reached its reference within about 1 ns of the enable at every
+   stage. At a fixed input of 1.30 V steps (stage testbench, sf, stage 3) a 40 um precharge switch
+   raised the step by 47 mV, a 4 um pull-down by 11 mV and a 20 um transfer switch by 2 mV. At 40
+   uA and stage 2 the 40 um switch held a step of 1.21 V where 28 um gave 0.91 V.
+
+   The precharge switches are now 36 um, which keeps the precharge gate at 47 fF at tt (stage
+   testbench, stage 1), under its 50 fF budget. This is not enough. With the 1 ns step of the load
+   testbench sf gives 5.60 V, but the output is still rising at 12 us and the settling figure of
+   9.66 us has almost no margin. With a 0.2 ns maximum step the same deck gives 2.89 V at 12 us,
+   rising at 0.1 V/us (load testbench, sf, schematic). At that step the stage-2 pump node stays
+   about 1.4 V under n1 through its window at 3.5 us. The crossing needs several times the switch
+   current at one step of drive, which a wider switch cannot give within the gate budget, so sf
+   stays open.
 
 Wider well switch to the input cost step at sf
    A 2 um well switch to the input lowered the stage-3 step at sf by 27 mV and raised the forward
