@@ -127,10 +127,13 @@ Pump fell short at the sf crossing
    uA and stage 2 the 40 um switch held a step of 1.21 V where 28 um gave 0.91 V.
 
    The precharge switches are now 36 um, which keeps the precharge gate at 47 fF at tt (stage
-   testbench, stage 1), under its 50 fF budget. This is not enough. With the 1 ns step of the load
-   testbench sf gives 5.60 V, but the output is still rising at 12 us and the settling figure of
-   9.66 us has almost no margin. With a 0.2 ns maximum step the same deck gives 2.89 V at 12 us,
-   rising at 0.1 V/us (load testbench, sf, schematic). At that step the stage-2 pump node stays
+   testbench, stage 1), under its 50 fF budget. A 40 um switch took 51.7 fF and gained only 50 mV
+   of output and 0.1 us of settling at sf over 36 um (5.72 V and 9.44 us against 5.67 V and 9.56
+   us, load testbench, sf, schematic, without the balance capacitor, which costs about 70 mV
+   there). This is not enough. With the 1 ns step of the load testbench sf gives 5.57 V, but the
+   output is still rising at 12 us and the settling figure of 9.66 us has almost no margin. With a
+   0.2 ns maximum step the same deck gives 2.89 V at 12 us, rising at 0.1 V/us, where the 28 um
+   switches gave 2.49 V (load testbench, sf, schematic). At that step the stage-2 pump node stays
    about 1.4 V under n1 through its window at 3.5 us. The crossing needs several times the switch
    current at one step of drive, which a wider switch cannot give within the gate budget, so sf
    stays open.
