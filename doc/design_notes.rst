@@ -136,7 +136,10 @@ Pump fell short at the sf crossing
    switches gave 2.49 V (load testbench, sf, schematic). At that step the stage-2 pump node stays
    about 1.4 V under n1 through its window at 3.5 us. The crossing needs several times the switch
    current at one step of drive, which a wider switch cannot give within the gate budget, so sf
-   stays open.
+   stays open. At tt the 36 um switches and the balance capacitors moved supply power from 270 to
+   305 uW and efficiency from 49.7 to 43.6 % (load testbench, tt, schematic, 1 ns step), inside the
+   limits, though the spread of that figure with the simulator step is of the same size (Whole
+   pump, Supply power depends on the simulator step).
 
 Wider well switch to the input cost step at sf
    A 2 um well switch to the input lowered the stage-3 step at sf by 27 mV and raised the forward
