@@ -94,7 +94,14 @@ Well kicked down when the window opens
    lifts the well on the rise of the enable, just before the gate falls, by about as much as the
    gate then takes off it. With the 36 um precharge switch the bias falls from 0.261 to 0.141 V in
    the same stage testbench. The rest is the dip of the pump node itself, which the well follows
-   before the window opens.
+   before the window opens. In the whole pump at tt the VDD-to-well bias of stage 1 fell from 0.250
+   to 0.177 V over 11 to 12 us (load testbench, tt, schematic, with the stage nodes saved).
+
+Pump node ran ahead of its well at the plate rise
+   In the same whole-pump runs the stage-1 pump node rose up to 0.44 V above its switched well on
+   every rising plate edge (0.50 V with the 36 um switch), because the 2 um well switch to the node
+   cannot follow an edge of about 1 V in 0.25 ns. The stage testbench drives its plates through 300
+   ohm with 3 ns edges and shows only 0.15 V. This is not mended.
 
 Larger balance capacitors overshot at the window close
    At the close the enable falls about 0.5 ns before the gate rises, so the balance capacitor
