@@ -114,16 +114,72 @@ Wide well switch to the input coupled the well down
    because its drain overlap couples the fall of the precharge gate into the well. It is 1 um.
 
 Well kicked down when the window opens
-   The fall of the precharge gate kicks the switched well down through the gate-to-body
-   capacitance of the precharge switch, after the well switch to the pump node has turned off.
-   This causes about 0.13 V of the in-to-well forward bias. The small well switch to the input and
-   the 2 um pull-down hold it under 0.3 V in the stage testbench.
+   The switched well follows its pump node through the well switch to the node until the window
+   opens, and at 20 uA the node sits about 0.11 V under the input once its plate has fallen. When
+   the window opens, the fall of the precharge gate then kicks the well a further 0.14 V down
+   through the gate-to-body capacitance of the precharge switch, after the well switch to the node
+   has turned off. The in-to-well forward bias was 0.245 V in the stage testbench (tt, stage 1,
+   schematic). A 6 fF MIM capacitor from the level-shifted enable to the well (1.6 um square) now
+   lifts the well on the rise of the enable, just before the gate falls, by about as much as the
+   gate then takes off it. With the 36 um precharge switch the bias falls from 0.261 to 0.141 V in
+   the same stage testbench. The rest is the dip of the pump node itself, which the well follows
+   before the window opens. In the whole pump at tt the VDD-to-well bias of stage 1 fell from 0.250
+   to 0.177 V over 11 to 12 us (load testbench, tt, schematic, with the stage nodes saved).
+
+Pump node ran ahead of its well at the plate rise
+   In the same whole-pump runs the stage-1 pump node rose up to 0.44 V above its switched well on
+   every rising plate edge (0.50 V with the 36 um switch), because the 2 um well switch to the node
+   cannot follow an edge of about 1 V in 0.25 ns. The stage testbench drives its plates through 300
+   ohm with 3 ns edges and shows only 0.15 V. This is not mended.
+
+Larger balance capacitors overshot at the window close
+   At the close the enable falls about 0.5 ns before the gate rises, so the balance capacitor
+   kicks the well down before the gate lifts it. With 10 fF and 20 fF the close, not the opening,
+   set the forward bias, at 0.18 and 0.28 V (stage testbench, tt, stage 1, 28 um switch).
 
 First switch sizing settled too slowly at slow
    With 18 um precharge and 12 um transfer switches the whole pump settled in 9.4 us at the slow
    corner. Start-up is current-limited there, because the one-step gate drive of stages 2 and 3
    falls to about the threshold while the 20 pF load charges, and at 40 uA the step collapsed to
    1.0 V. The switches are 28 um and 16 um.
+
+Pump fell short at the sf crossing
+   At sf (1.62 V, -40 C, low R and C) the whole pump gave 5.00 V still rising at 12 us, 9.86 us of
+   settling, 64 mV of ripple and 30.3 % efficiency (load testbench, sf, schematic, 28 um precharge
+   switches). Over 11 to 12 us the steps were 1.35, 1.23 and 0.79 V. The stage-3 pump node fell to
+   0.88 V under n2 when its plate fell and ended its window 0.6 V short of n2, with 1.26 V of gate
+   drive. The cause is the g5v0d10v5 PMOS, which the kit makes slower at sf than at ss. Its
+   threshold magnitude rises by 80 mV at sf against 40 mV at ss, and its mobility falls by 10 %
+   against 7 % (sw_vth0 and sw_u0 of the kit's continuous corner parameters), while the NMOS is
+   fast at sf. The gate drive of stages 2 and 3 is the step of the stage below, and at -40 C a
+   drive of 1.25 to 1.35 V leaves the precharge switch near threshold, where its current grows
+   about exponentially with the drive and hardly with its drain voltage. The extra 40 mV of
+   threshold therefore costs several times the current, a short step in one stage weakens the next,
+   and the shortfall compounds up the chain. Start-up is current-limited: the output rose at about
+   0.35 V/us for the whole run. The level shifters, the gate pull-down and the window were not the
+   limit, because the precharge gate reached its reference within about 1 ns of the enable at every
+   stage. At a fixed input of 1.30 V steps (stage testbench, sf, stage 3) a 40 um precharge switch
+   raised the step by 47 mV, a 4 um pull-down by 11 mV and a 20 um transfer switch by 2 mV. At 40
+   uA and stage 2 the 40 um switch held a step of 1.21 V where 28 um gave 0.91 V.
+
+   The precharge switches are now 36 um, which keeps the precharge gate at 47 fF at tt (stage
+   testbench, stage 1), under its 50 fF budget. A 40 um switch took 51.7 fF and gained only 50 mV
+   of output and 0.1 us of settling at sf over 36 um (5.72 V and 9.44 us against 5.67 V and 9.56
+   us, load testbench, sf, schematic, without the balance capacitor, which costs about 70 mV
+   there). This is not enough. With the 1 ns step of the load testbench sf gives 5.57 V, but the
+   output is still rising at 12 us and the settling figure of 9.66 us has almost no margin. With a
+   0.2 ns maximum step the same deck gives 2.89 V at 12 us, rising at 0.1 V/us, where the 28 um
+   switches gave 2.49 V (load testbench, sf, schematic). At that step the stage-2 pump node stays
+   about 1.4 V under n1 through its window at 3.5 us. The crossing needs several times the switch
+   current at one step of drive, which a wider switch cannot give within the gate budget, so sf
+   stays open. At tt the 36 um switches and the balance capacitors moved supply power from 270 to
+   305 uW and efficiency from 49.7 to 43.6 % (load testbench, tt, schematic, 1 ns step), inside the
+   limits, though the spread of that figure with the simulator step is of the same size (Whole
+   pump, Supply power depends on the simulator step).
+
+Wider well switch to the input cost step at sf
+   A 2 um well switch to the input lowered the stage-3 step at sf by 27 mV and raised the forward
+   bias from 0.273 to 0.283 V (stage testbench, sf, stage 3 at 1.30 V steps). It stays 1 um.
 
 Differences written inside a loop read wrong
    The expression v(x,y) inside a foreach loop of the stage testbench gave a wrong coupling
