@@ -1,16 +1,20 @@
 * decant-pump top cell
 
 .subckt decant_pump VDD VSS CLK EN VOUT
+* supply strap of the clock generator and drivers
+* estimated 20 squares of metal4 at 47 mohm/sq, kept apart so its current gives the logic share
+rstrap_logic VDD vdd_logic 1
+
 * phases
-xclock CLK EN q1 q2 VDD VSS pump_clockgen
+xclock CLK EN q1 q2 vdd_logic VSS pump_clockgen
 
 * plate drivers and path enables
-xdrive_a1 q1 plate_a1 enable_a1 VDD VSS pump_driver
-xdrive_b1 q2 plate_b1 enable_b1 VDD VSS pump_driver
-xdrive_a2 q2 plate_a2 enable_a2 VDD VSS pump_driver
-xdrive_b2 q1 plate_b2 enable_b2 VDD VSS pump_driver
-xdrive_a3 q1 plate_a3 enable_a3 VDD VSS pump_driver
-xdrive_b3 q2 plate_b3 enable_b3 VDD VSS pump_driver
+xdrive_a1 q1 plate_a1 enable_a1 vdd_logic VSS pump_driver
+xdrive_b1 q2 plate_b1 enable_b1 vdd_logic VSS pump_driver
+xdrive_a2 q2 plate_a2 enable_a2 vdd_logic VSS pump_driver
+xdrive_b2 q1 plate_b2 enable_b2 vdd_logic VSS pump_driver
+xdrive_a3 q1 plate_a3 enable_a3 vdd_logic VSS pump_driver
+xdrive_b3 q2 plate_b3 enable_b3 vdd_logic VSS pump_driver
 
 * pump capacitors
 xcap_a1 a1 plate_a1 pump_cap
