@@ -4,28 +4,52 @@
 .include ../circuit/decant_pump.sp
 .include pump_bench.sp
 
-.save v(vout) v(vdd) i(vsupply) i(vsense)
+* supply charge meter
+* the simulator integrates the supply current with its own method, so the charge is exact where
+* averaging the sampled spikes of the plate edges is not
+fsupply_meter 0 supply_charge vsupply 1
+csupply_meter supply_charge 0 1
+
+.save v(vout) v(vdd) i(vsense) v(supply_charge) @r.xdut.rstrap_logic[i]
 
 .control
 run
 
-* final value over the last microsecond, 20 whole clock periods
-meas tran vout_v avg v(vout) from=11u to=12u
-let threshold = 0.9*vout_v
-meas tran settle_s when v(vout)=threshold cross=last
-let settle_us = settle_s*1e6
-print settle_us
+* refuse a final value read on a ramp
+meas tran start_v avg v(vout) from=11u to=11.05u
+meas tran end_v avg v(vout) from=11.95u to=12u
+meas tran final_v avg v(vout) from=11u to=12u
+let drift_v = abs(end_v - start_v)
+let drift_limit_v = 0.01*final_v
+if drift_v > drift_limit_v
+  echo "Error: vout still moves by $&drift_v V over the last microsecond, more than 1 % of the output"
+else
+  let vout_v = final_v
+  print vout_v
 
-meas tran ripple_v pp v(vout) from=11.8u to=12u
-let ripple_mv = ripple_v*1e3
-print ripple_mv
+  let threshold = 0.9*vout_v
+  meas tran settle_s when v(vout)=threshold cross=last
+  let settle_us = settle_s*1e6
+  print settle_us
 
-let supply_w = -v(vdd)*i(vsupply)
-let output_w = v(vout)*i(vsense)
-meas tran supply_avg avg supply_w from=11u to=12u
-meas tran output_avg avg output_w from=11u to=12u
-let supply_uw = supply_avg*1e6
-let output_uw = output_avg*1e6
-let efficiency_pct = 100*output_avg/supply_avg
-print supply_uw output_uw efficiency_pct
+  meas tran ripple_v pp v(vout) from=11.8u to=12u
+  let ripple_mv = ripple_v*1e3
+  print ripple_mv
+
+  meas tran charge_start find v(supply_charge) at=11u
+  meas tran charge_end find v(supply_charge) at=12u
+  meas tran supply_v avg v(vdd) from=11u to=12u
+  let supply_uw = -supply_v*(charge_end - charge_start)/1e-6*1e6
+  let logic_w = v(vdd)*@r.xdut.rstrap_logic[i]
+  meas tran logic_avg avg logic_w from=11u to=12u
+  let supply_logic_uw = logic_avg*1e6
+  let supply_pump_uw = supply_uw - supply_logic_uw
+  print supply_uw supply_logic_uw supply_pump_uw
+
+  let output_w = v(vout)*i(vsense)
+  meas tran output_avg avg output_w from=11u to=12u
+  let output_uw = output_avg*1e6
+  let efficiency_pct = 100*output_uw/supply_uw
+  print output_uw efficiency_pct
+end
 .endc
