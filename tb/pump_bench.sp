@@ -21,4 +21,8 @@ cload vout 0 20p
 vsense vout load 0
 bload load 0 i={iload}*tanh(v(load)/0.1)
 
-.tran 1n {tstop} uic
+* integration
+* a tight truncation-error bound settles the pump to the same state as a 0.1 ns step, where the
+* default bound gives a state that moves with the maximum step (design notes, supply power)
+.options method=trap reltol=1e-3 trtol=1
+.tran 1n {tstop} 0 1n uic
