@@ -36,8 +36,9 @@ else
   let ripple_mv = ripple_v*1e3
   print ripple_mv
 
-  meas tran charge_start find v(supply_charge) at=11u
-  meas tran charge_end find v(supply_charge) at=12u
+  * the last time point can fall a hair short of the stop, so the charge is read one period early
+  meas tran charge_start find v(supply_charge) at=10.95u
+  meas tran charge_end find v(supply_charge) at=11.95u
   meas tran supply_v avg v(vdd) from=11u to=12u
   let supply_uw = -supply_v*(charge_end - charge_start)/1e-6*1e6
   let logic_w = v(vdd)*@r.xdut.rstrap_logic[i]

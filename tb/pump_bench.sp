@@ -22,7 +22,7 @@ vsense vout load 0
 bload load 0 i={iload}*tanh(v(load)/0.1)
 
 * integration
-* a tight truncation-error bound settles the pump to the same state as a 0.1 ns step, where the
-* default bound gives a state that moves with the maximum step (design notes, supply power)
+* trtol 1 keeps a 1 ns run within 2 mV and 3 % of a 0.1 ns run at reltol 1e-4, and steps of 0.2
+* and 0.5 ns settle to another state (design notes, supply power)
 .options method=trap reltol=1e-3 trtol=1
 .tran 1n {tstop} 0 1n uic
