@@ -112,15 +112,171 @@ Driver output floated between phases
    that long.
 
 Supply power depends on the simulator step
-   At tt and 20 uA the whole pump settles to a different periodic state for each choice of
-   maximum step and integration method, with the same netlist. Supply power came out between
-   223 and 379 uW and efficiency between 37 and 61 % over trapezoidal and Gear integration,
-   maximum steps of 0.1 to 1 ns, reltol down to 1e-4 and vntol down to 1e-9. A run continued from
-   another run's final state drifts to its own step's state, so the spread is numerical and not a
-   second operating point of the circuit. In every run the stage chain takes 5 to 20 uA more or
-   less from VDD than the load and the reference returns draw, which is the size of the spread,
-   and the pump node of stage 1 dips by a different amount below VDD when its plate falls. Widening
-   the non-overlap gap to 4.3 ns and changing the kit's channel-charge partition did not remove
-   it. The cause is not found. The load testbench uses the trapezoidal method with a 1 ns maximum
-   step, whose results at tt fell between 253 and 285 uW over six runs with different tolerances.
-   Every figure of supply power and efficiency carries this uncertainty until the cause is found.
+   At tt and 20 uA the whole pump reached a different state for each choice of maximum step and
+   integration method, with the same netlist. Supply power came out between 223 and 379 uW over
+   trapezoidal and Gear integration, maximum steps of 0.1 to 1 ns and reltol down to 1e-4, and the
+   stage chain's charge seemed not to close by 5 to 20 uA.
+
+   The charge bookkeeping is sound. A charge meter (the supply current fed into a 1 F capacitor,
+   so that the simulator integrates it with its own method) agrees with the average of the
+   sampled supply current within 0.1 % under trapezoidal integration and within 1.4 % under Gear.
+   The kit's cap_mim_m3_1 is a plain linear capacitance, so the floating middles of the series
+   pairs and of the level-shifter coupling pairs keep their charge. Driven alone by periodic
+   sources, a precharge switch (drain and source swapping every cycle) and a stage-3 capacitor
+   pair with its floating middle each created less than 0.1 fA of net charge, trapezoidal at 1 ns
+   and Gear at 0.2 ns. A junction diode has two terminals and cannot create charge. With the
+   stages on their own metered supply and return, the current into the chain less the returns and
+   the load (the balance below) is 0 to 6 uA near the reference. That is about the charge which the load and pump capacitors gain while the
+   output still rises by 0.12 to 0.14 V per us.
+
+   The spread follows the maximum step and does not shrink with it. Runs at 1 and 0.1 ns fall
+   within 16 mV and between 286 and 307 uW. Steps of 0.2 and 0.5 ns give 8 to 17 % more supply
+   power and 30 to 60 mV less output, and 0.05 ns gives 404 uW and 6.47 V with the output still
+   rising by 0.3 V per us, so even the start-up moves. Neither reltol 1e-4 nor trtol 1 moves the
+   0.5 ns run. In the 1 and 0.1 ns runs the balance matches, within 5 uA, the charge that the
+   load and pump capacitors gain over the window (about 4.5 uA from the drift of vout, n1, n2 and
+   the pump nodes). In the 0.05, 0.2 and 0.5 ns runs it exceeds that by about 9 to 21 uA, so
+   charge is created or lost in those runs although each device alone conserves it. The cause is not found.
+   Turning device bypass off (bypass = 0) left the 0.5 ns run unchanged to the last digit.
+
+   The load and stress testbenches integrate trapezoidally with a 1 ns maximum step, reltol 1e-3
+   and trtol 1, which lands within 2 mV and 3 % of the 0.1 ns, reltol 1e-4 run. That is a choice
+   among runs that agree, not a converged setting, and every figure of supply power and efficiency
+   still carries the spread above.
+
+   The table comes from a debug copy of the load testbench (stages on their own supply and
+   return, charge meters, schematic) at tt and 20 uA, stopped at 4 us and read from 3 to 4 us,
+   so the output is still rising and the figures compare the same transient, not the settled
+   pump. CPU seconds are of one run on the shared machine, with up to ten simulations on eight
+   cores, about three times those of an idle machine.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Method
+        - Maximum step (ns)
+        - reltol
+        - trtol
+        - vout_v (V)
+        - supply_uw (uW)
+        - Balance (uA)
+        - CPU (s)
+      * - trapezoidal
+        - 1
+        - 1e-3
+        - 7
+        - 6.664
+        - 285.6
+        - -0.1
+        - 133
+      * - trapezoidal
+        - 0.5
+        - 1e-3
+        - 7
+        - 6.609
+        - 348.7
+        - 25.8
+        - 133
+      * - trapezoidal
+        - 0.2
+        - 1e-3
+        - 7
+        - 6.625
+        - 323.6
+        - 13.8
+        - 196
+      * - trapezoidal
+        - 0.1
+        - 1e-3
+        - 7
+        - 6.658
+        - 289.6
+        - 4.0
+        - 301
+      * - trapezoidal
+        - 0.05
+        - 1e-3
+        - 7
+        - 6.473
+        - 404.3
+        - 32.2
+        - 569
+      * - trapezoidal
+        - 1
+        - 1e-4
+        - 7
+        - 6.648
+        - 296.7
+        - 4.3
+        - 390
+      * - trapezoidal
+        - 0.5
+        - 1e-4
+        - 7
+        - 6.611
+        - 346.6
+        - 25.2
+        - 387
+      * - trapezoidal
+        - 0.1
+        - 1e-4
+        - 7
+        - 6.653
+        - 297.6
+        - 6.5
+        - 512
+      * - trapezoidal
+        - 1
+        - 1e-3
+        - 1
+        - 6.655
+        - 288.6
+        - 1.1
+        - 285
+      * - trapezoidal
+        - 0.5
+        - 1e-3
+        - 1
+        - 6.611
+        - 346.6
+        - 25.1
+        - 370
+      * - Gear
+        - 1
+        - 1e-3
+        - 7
+        - 6.648
+        - 306.5
+        - 9.2
+        - 225
+      * - Gear
+        - 0.2
+        - 1e-3
+        - 7
+        - 6.590
+        - 347.6
+        - 21.2
+        - 287
+
+   Cells not run: Gear at 0.05, 0.1 and 0.5 ns, reltol 1e-4 at 0.05 and 0.2 ns and with Gear, and
+   trtol 1 below 0.5 ns. At sf only two runs were made, because one sf run of 12 us costs 8 to 15
+   minutes of CPU on the shared machine. The debug copy (trapezoidal, 1 ns, reltol 1e-3, trtol 7)
+   read 4.98 V, 336 uW and a balance of 37 uA over 11 to 12 us with the output still rising by
+   0.29 V. The load testbench at the chosen settings read 5.52 V over the same microsecond, still
+   rising by 0.22 V, and refused the figure. The sf start-up is limited by the one-step gate drive
+   of stages 2 and 3 and moves by 0.54 V with trtol alone, so no sf figure at 12 us is settled.
+Output read on a ramp at sf
+   At sf the output of the load testbench still rose by 4 % per microsecond at 12 us, and the
+   output, settling and ripple were read on that ramp. The load testbench now compares the
+   output averaged over the first and last clock period of its last microsecond and prints an
+   error and no figure when they differ by more than 1 % of the output. Settling is still measured
+   from clock start.
+
+No current to read at the top cell's supply pin
+   The clock generator, drivers and stages shared the one VDD pin of the top cell, and ngspice
+   reports no current at a node inside a subcircuit, so the supply power could not be split. The
+   clock generator and drivers are now fed through rstrap_logic, a 1 ohm resistor standing for
+   the estimated 20 squares of metal4 of their supply strap, and the load testbench reads its
+   current. At tt the drivers and clock generator drew 222 uW and the stages 41 uW of 263 uW (load
+   testbench, tt, schematic). The drivers' share contains the charge that the plates move into the
+   pump capacitors, which is most of the power the pump delivers.

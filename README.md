@@ -54,8 +54,8 @@ and C. The load is 20 uA into 20 pF.
 | Model against transistors (mV) | at most 150 | | | | not built |
 
 Supply power and efficiency are judged at tt only. The fast-corner figures are given for reference.
-The simulated supply power at tt moves by up to about 150 uW with the simulator's step and method
-(see the design notes), so those two figures carry that uncertainty. The stress testbench also
+The simulated supply power at tt lies near 290 uW with maximum steps of 1 and 0.1 ns and near
+340 uW with 0.2 and 0.5 ns (see the design notes), so those two figures carry that uncertainty. The stress testbench also
 measures junction forward bias, which no locked row judges: up to 1.43 V during start-up (fast,
 -40 C, no load) and 0.60 V in steady state, against 0.3 V for no forward-biased well. Both stand in
 `signoff/pending` with the other open items. The verdict of that run was SIGNOFF OPEN: every
@@ -97,9 +97,20 @@ make test     # unit tests, then signoff run on every configuration in signoff/
 `make load CORNER=slow` runs another corner. `make blocks` runs the short testbenches of the clock
 generator, a driver and a stage, and `make tables` remakes the sizing tables in `sizing/tables/`.
 
+The load testbench also prints the split of supply power. supply_logic_uw is the power drawn
+through the 1 ohm supply strap of the clock generator and the six drivers, so it includes the
+charge they move through the pump capacitors' bottom plates, their own switching and the strap's
+loss. supply_pump_uw is the rest, drawn by stage 1's input, stage 2's gate-drive reference and the
+wells. At tt they are 222 and 41 uW of 263 uW (load testbench, tt, schematic, trapezoidal with
+trtol 1). The load testbench prints an error and no figure when the output still moves by more
+than 1 % over its last microsecond.
+
 One load run at tt (12 us of the whole pump, every node from 0 V) took 128 s of wall time on one
-thread of an otherwise idle machine, against a budget of 180 s. A whole `signoff run` makes 33
-such transients and took about 11 minutes on 8 cores.
+thread of an otherwise idle machine with ngspice's default truncation-error bound. With trtol 1,
+which the load and stress testbenches now use, the same run took 823 s at tt and 872 s at sf on
+the shared machine with up to ten simulations on eight cores, about twice the default's cost
+there. A whole `signoff run` makes 33 such transients and took about 11 minutes on 8 cores before
+that change.
 
 ## Contents
 
