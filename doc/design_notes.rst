@@ -265,6 +265,8 @@ Supply power depends on the simulator step
    0.29 V. The load testbench at the chosen settings read 5.52 V over the same microsecond, still
    rising by 0.22 V, and refused the figure. The sf start-up is limited by the one-step gate drive
    of stages 2 and 3 and moves by 0.54 V with trtol alone, so no sf figure at 12 us is settled.
+   Run to 16 us at the chosen settings, the debug copy reached 5.82 V at sf and moved by less than
+   0.1 mV over its last microsecond, at a cost of 1241 CPU seconds.
 Output read on a ramp at sf
    At sf the output of the load testbench still rose by 4 % per microsecond at 12 us, and the
    output, settling and ripple were read on that ramp. The load testbench now compares the
