@@ -22,7 +22,7 @@ vsense vout load 0
 bload load 0 i={iload}*tanh(v(load)/0.1)
 
 * integration
-* trtol 1 keeps a 1 ns run within 2 mV and 3 % of a 0.1 ns run at reltol 1e-4, but steps of 0.05,
-* 0.2 and 0.5 ns reach other states, so this is not a converged setting (design notes, supply power)
-.options method=trap reltol=1e-3 trtol=1
+* no setting tried converges: steps of 0.05, 0.2 and 0.5 ns reach other states than 1 and 0.1 ns
+* (design notes, supply power), and trtol 1 doubles the cost for 11 mV, so the default bound is kept
+.options method=trap reltol=1e-3
 .tran 1n {tstop} 0 1n uic
