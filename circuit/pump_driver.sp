@@ -45,11 +45,12 @@ xoutn plate ngate vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015
 * enable from nor(q, plate) and a buffer
 xsenseq sense q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsensep sense plate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloadq emiddle q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xloadq sense q emiddle vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 0.42/3 against the 2 um plate nfet: trips at 0.40 V (22 %) at tt, 0.20 V at slow, 0.44 V at fast (trip table)
-xloadp sense plate emiddle vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.5/1.2 gate, about 25 fF: the long pfet hands half its channel charge to emiddle at each plate edge,
-* and while q is high nothing else holds that node inside the rails
+* The long pfet sits at the rail, away from sense. In the whole pump the plate falls in about 0.5 ns,
+* and half of this channel charge pulled sense 0.48 V under ground when the pfet drove it directly.
+xloadp emiddle plate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 2.5/1.2 gate, about 25 fF, takes that charge at each plate edge and holds emiddle inside the rails
 xstackhold vss emiddle vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1.2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xbuffern sensebar sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbufferp sensebar sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
