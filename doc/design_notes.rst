@@ -51,8 +51,9 @@ Enable NOR pull-up node pumped past the rails
    VDD and forward-biased a drain junction every cycle (stress testbench, tt and fast). With the two
    PMOS swapped it fell to -6 V at the fast plate edges of stage 3, which would overstress a core
    gate, and a limiter with its gate at VSS in place of the long device opened the window before
-   the plate reached 10 %. The first order is kept and the node carries a 2.5/1.2 MOS capacitor of
-   about 25 fF, which holds it inside the rails with the window figures unchanged.
+   the plate reached 10 %. The first order was kept and the node was given a 2.5/1.2 MOS capacitor
+   of about 25 fF, which holds it inside the rails with the window figures unchanged. The two PMOS
+   were later swapped with the capacitor in place (see the note on the enable NOR output).
 
 Clock generator squaring node dips below ground
    The fast falling edge of the ramp node reached the long 0.42/1.2 squaring inverter, whose
@@ -68,25 +69,55 @@ Clock generator squaring node dips below ground
    fast, 0.14 V at sf and 0.11 V at fs, on the NAND and ramp nodes. The both-high gaps are
    1.53 / 1.49 ns at tt (1.49 / 1.51 ns before), 2.88 / 2.87 ns at slow, 0.98 / 1.00 ns at fast,
    2.38 / 2.37 ns at sf and 2.33 / 2.30 ns at fs, and the generator's supply at tt rose from 5.5
-   to 6.3 uW. In the stress testbench (tt, -40 C, 20 uA) the worst steady junction is no longer in
-   the clock generator (see the next note).
-
-Enable NOR output dips below ground in the whole pump
-   With the squaring node mended, the stress testbench (tt, -40 C, 20 uA, schematic) finds the
+   to 6.3 uW. In the stress testbenchEnable NOR output dips below ground in the whole pump
+   With the squaring node mended, the stress testbench (tt, -40 C, 20 uA, schematic) found the
    worst steady forward bias at the drain of the q-gated NMOS of the enable NOR in the driver of
-   plate b2, 0.48 V, against 0.3 V. The same node in the driver of plate a2 falls about 0.49 V under
-   ground at start-up and puts 2.29 V across drain and body of the plate-gated PMOS, the largest
-   voltage on any core device in that run (1.95 V is the kit's model range). The driver testbench shows only 0.10 V under
-   ground at that node, with a 1 nF pump node behind the plate. The likely cause is the channel
-   charge of the 2 um plate-gated NMOS, which the falling plate dumps onto the output while only
+   plate b2, 0.48 V, against 0.3 V. The same node in the driver of plate a2 fell about 0.49 V under
+   ground at start-up and put 2.29 V across drain and body of the plate-gated PMOS. In the whole
+   pump the pump node floats while its plate falls, so the plate sees little more than its own
+   parasitic and falls in about 0.5 ns, against about 5 ns in the driver testbench with a 1 nF
+   pump node behind it. The long 0.42/3 plate-gated PMOS drove the NOR output directly, and at that
+   edge half of its channel charge is taken from the output before the channel can fill from the
+   source. With the fast plate fall reproduced in the driver testbench (0.5 pF pump node, tt,
+   -40 C) the output fell 0.36 V under ground. A PMOS with its gate at VSS between the long device
+   and the output kept the output at -0.13 V but took the whole charge onto the node between them,
+   which fell to -3.7 V. The long PMOS now sits at VDD and the q-gated PMOS at the output, so the
+   charge lands on the node that already carries the 25 fF MOS capacitor, and the output sees only
+   the short q-gated device, whose gate is still at that edge.
+
+   In the stress testbench (tt, -40 C, 20 uA, schematic) the NOR output of every driver now stays
+   above -0.21 V and the node between the PMOS between 0.88 and 1.97 V after the first
+   microsecond. The worst steady forward bias of the run, 0.43 V, is now at the stage 1 precharge
+   switch, and the largest voltage on a core device, 2.07 V, is in the clock generator. The
+   remaining -0.21 V comes from the gate overlap of the 2 um plate-gated NMOS. The window opens
+   later because the 25 fF node is charged before the output rises. The driver testbench
+   (schematic, no mismatch samples) gives these window figures, with the plate edges unchanged:
+
+   ======  ===================  ===================  ==========================
+   Corner  Opens, before (ns)   Opens, now (ns)      Closes, before / now (ns)
+   ======  ===================  ===================  ==========================
+   tt      1.70                 3.39                 3.44 / 3.46
+   slow    3.93                 5.79                 4.53 / 4.55
+   fast    0.59                 2.90                 3.05 / 3.07
+   sf      3.53                 5.38                 4.01 / 4.02
+   fs      2.97                 5.16                 3.81 / 3.83
+   ======  ===================  ===================  ==========================
+
+   The window at slow is 7.3 ns long, and the driver's own supply at tt rose from 6.3 to 7.3 uW,
+   because the 25 fF node now swings by about 1 V every cycle. The load testbench has not been rerun
+   with this driver, and the stress testbench has been run at tt, -40 C, 20 uA only.
+
+the output while only
    the weak 0.42/3 pull-up holds it, as at the squaring node. It is not mended yet.
 
 Core devices see more than the kit's 1.95 V
    The stress testbench prints core_v, the largest voltage across any terminal pair of any 01v8
    device over the whole run. The kit's models of those devices reach 1.95 V, and no row judges
-   the figure. On the schematic it is 2.29 V at tt (-40 C, 20 uA), 2.47 V at fast (-40 C, no load)
-   and 2.97 V at fast (125 C, no load). At tt and at fast, -40 C, it is the enable NOR output of a
-   driver under ground at start-up (previous note). At fast, 125 C, it is the node between the
+   the figure. On the schematic it was 2.29 V at tt (-40 C, 20 uA), 2.47 V at fast (-40 C, no load)
+   and 2.97 V at fast (125 C, no load). At tt and at fast, -40 C, it was the enable NOR output of a
+   driver under ground at start-up (previous note). With that mended it is 2.07 V at tt (-40 C,
+   20 uA), across gate and drain of the ramp NMOS of the clock generator, and the fast runs have
+   not been repeated. At fast, 125 C, it is the node between the
    starved delay NMOS of the driver of plate b2 and its limiter, which rises to about 1.84 V every
    cycle and once, at 5.58 us, to 2.97 V for a few nanoseconds. That spike is not explained yet.
 
