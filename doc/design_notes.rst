@@ -103,7 +103,8 @@ Clock generator squaring node dips below ground
    fs      2.97                 5.16                 3.81 / 3.83
    ======  ===================  ===================  ==========================
 
-   The window at slow is 7.3 ns long, and the driver's own supply at tt rose from 6.3 to 7.3 uW,
+   The window is 12.4 ns long at tt (14.1 ns before) and 7.3 ns at slow, and the driver's own
+   supply at tt rose from 6.3 to 7.3 uW,
    because the 25 fF node now swings by about 1 V every cycle. The load testbench has not been rerun
    with this driver, and the stress testbench has been run at tt, -40 C, 20 uA only.
 
