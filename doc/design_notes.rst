@@ -69,7 +69,10 @@ Clock generator squaring node dips below ground
    fast, 0.14 V at sf and 0.11 V at fs, on the NAND and ramp nodes. The both-high gaps are
    1.53 / 1.49 ns at tt (1.49 / 1.51 ns before), 2.88 / 2.87 ns at slow, 0.98 / 1.00 ns at fast,
    2.38 / 2.37 ns at sf and 2.33 / 2.30 ns at fs, and the generator's supply at tt rose from 5.5
-   to 6.3 uW. In the stress testbenchEnable NOR output dips below ground in the whole pump
+   to 6.3 uW. In the stress testbench (tt, -40 C, 20 uA) the worst steady junction is no longer in
+   the clock generator (see the next note).
+
+Enable NOR output dips below ground in the whole pump
    With the squaring node mended, the stress testbench (tt, -40 C, 20 uA, schematic) found the
    worst steady forward bias at the drain of the q-gated NMOS of the enable NOR in the driver of
    plate b2, 0.48 V, against 0.3 V. The same node in the driver of plate a2 fell about 0.49 V under
@@ -104,12 +107,9 @@ Clock generator squaring node dips below ground
    ======  ===================  ===================  ==========================
 
    The window is 12.4 ns long at tt (14.1 ns before) and 7.3 ns at slow, and the driver's own
-   supply at tt rose from 6.3 to 7.3 uW,
-   because the 25 fF node now swings by about 1 V every cycle. The load testbench has not been rerun
-   with this driver, and the stress testbench has been run at tt, -40 C, 20 uA only.
-
-the output while only
-   the weak 0.42/3 pull-up holds it, as at the squaring node. It is not mended yet.
+   supply at tt rose from 6.3 to 7.3 uW, because the 25 fF node now swings by about 1 V every
+   cycle. The load testbench has not been rerun with this driver, and the stress testbench has been
+   run at tt, -40 C, 20 uA only.
 
 Core devices see more than the kit's 1.95 V
    The stress testbench prints core_v, the largest voltage across any terminal pair of any 01v8
@@ -118,9 +118,9 @@ Core devices see more than the kit's 1.95 V
    and 2.97 V at fast (125 C, no load). At tt and at fast, -40 C, it was the enable NOR output of a
    driver under ground at start-up (previous note). With that mended it is 2.07 V at tt (-40 C,
    20 uA), across gate and drain of the ramp NMOS of the clock generator, and the fast runs have
-   not been repeated. At fast, 125 C, it is the node between the
-   starved delay NMOS of the driver of plate b2 and its limiter, which rises to about 1.84 V every
-   cycle and once, at 5.58 us, to 2.97 V for a few nanoseconds. That spike is not explained yet.
+   not been repeated. At fast, 125 C, it was the node between the starved delay NMOS of the driver
+   of plate b2 and its limiter, which rose to about 1.84 V every cycle and once, at 5.58 us, to
+   2.97 V for a few nanoseconds. That spike is not explained yet.
 
 Stage and transfer pair
 -----------------------
