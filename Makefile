@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: load test unit signoff tables blocks clean
+.PHONY: load test unit signoff tables blocks offsets clean
 
 # the main job: the whole pump at one corner, without the mismatch samples
 load:
@@ -22,6 +22,10 @@ tables:
 
 blocks:
 	signoff sim signoff/pump.toml clockgen driver stage --corner $(CORNER)
+
+# stress at fast, -40 C, no load, with every floating middle node started 1 V off either way
+offsets:
+	signoff sim signoff/pump.toml stress --corner fast --at iload=0 --at temp=-40 --at middle_offset=1,-1 -j 2 --out build/offsets
 
 clean:
 	rm -rf build
