@@ -243,8 +243,8 @@ Supply power depends on the simulator step
    pair with its floating middle each created less than 0.1 fA of net charge, trapezoidal at 1 ns
    and Gear at 0.2 ns. A junction diode has two terminals and cannot create charge. With the
    stages on their own metered supply and return, the current into the chain less the returns and
-   the load (the balance below) is 0 to 6 uA near the reference. That is about the charge which the load and pump capacitors gain while the
-   output still rises by 0.12 to 0.14 V per us.
+   the load (the balance below) is 0 to 6 uA near the reference. That is about the charge which the load and pump capacitors
+   gain while the output still rises by 0.12 to 0.14 V per us.
 
    The spread follows the maximum step and does not shrink with it. Runs at 1 and 0.1 ns fall
    within 16 mV and between 286 and 307 uW. Steps of 0.2 and 0.5 ns give 8 to 17 % more supply
@@ -253,13 +253,15 @@ Supply power depends on the simulator step
    0.5 ns run. In the 1 and 0.1 ns runs the balance matches, within 5 uA, the charge that the
    load and pump capacitors gain over the window (about 4.5 uA from the drift of vout, n1, n2 and
    the pump nodes). In the 0.05, 0.2 and 0.5 ns runs it exceeds that by about 9 to 21 uA, so
-   charge is created or lost in those runs although each device alone conserves it. The cause is not found.
+   charge is created or lost in those runs although each device alone conserves it. The cause is
+   not found.
    Turning device bypass off (bypass = 0) left the 0.5 ns run unchanged to the last digit.
 
    The load and stress testbenches integrate trapezoidally with a 1 ns maximum step, reltol 1e-3
-   and trtol 1, which lands within 2 mV and 3 % of the 0.1 ns, reltol 1e-4 run. That is a choice
-   among runs that agree, not a converged setting, and every figure of supply power and efficiency
-   still carries the spread above.
+   and the default trtol. trtol 1 lands within 2 mV and 3 % of the 0.1 ns, reltol 1e-4 run, while
+   the default lands within 11 mV and 4 %, but trtol 1 doubles the CPU time of a load run and
+   would take the whole sign-off past its budget of 200 CPU minutes. Neither is a converged
+   setting, and every figure of supply power and efficiency still carries the spread above.
 
    The table comes from a debug copy of the load testbench (stages on their own supply and
    return, charge meters, schematic) at tt and 20 uA, stopped at 4 us and read from 3 to 4 us,
@@ -397,5 +399,27 @@ No current to read at the top cell's supply pin
    clock generator and drivers are now fed through rstrap_logic, a 1 ohm resistor standing for
    the estimated 20 squares of metal4 of their supply strap, and the load testbench reads its
    current. At tt the drivers and clock generator drew 222 uW and the stages 41 uW of 263 uW (load
-   testbench, tt, schematic). The drivers' share contains the charge that the plates move into the
-   pump capacitors, which is most of the power the pump delivers.
+   testbench, tt, schematic, trtol 1, before the 36 um switches and the driver change). The
+   drivers' share contains the charge that the plates move into the pump capacitors, which is
+   most of the power the pump delivers.
+
+Series-pair middles have no DC path
+   The middles of the stage-3 capacitor pairs and of the level-shifter coupling pairs touch only
+   MIM capacitors, so on silicon their level is set by process charging and leakage, not by the
+   circuit. make offsets runs the stress testbench at fast, -40 C, no load, with all eight such
+   nodes started 1 V above and 1 V below their divided value (0 V at the all-zero start). The
+   results below come from that target on the schematic with the 28 um precharge switches and the
+   driver before its enable NOR change (commit b1fbd42).
+
+   ========  ==========  ==========  ==========  ===================
+   Offset    mim_v (V)   gate_v (V)  drain_v (V)  forward_steady_v (V)
+   ========  ==========  ==========  ==========  ===================
+   +1 V      3.89        4.57        4.09        0.58
+   -1 V      3.89        4.56        4.07        0.57
+   ========  ==========  ==========  ==========  ===================
+
+   Every MIM stays inside the kit's 5.0 V model range, and gate and drain stay inside 5.5 and
+   10.5 V. The largest MIM voltage moves by less than 10 mV, because the middle node of a
+   stage-3 pair takes the offset while the pair's bottom plate swings, and the largest voltage
+   occurs across the lower capacitor when the plate is low. The forward bias is the open
+   steady-state item at the stage-1 precharge switch, not a middle node.

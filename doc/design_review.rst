@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had only the specification and
 the plan. Each finding below is a case that the plan, as first written, failed. The plan was changed
 for every one of them and no requirement was eased. A later review of the plan added findings 9 and
-10.
+10, and a review of the next phase added findings 11 to 23.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,115 @@ for every one of them and no requirement was eased. A later review of the plan a
        candidate, within the stress limits.
      - Row stop_forward of the project's configuration (stress testbench with EN falling at 8 us,
        20 uA, tt, at most 0.3 V), open in signoff/pending until the fix lands.
+
+Corners, forward bias and the drawn core
+----------------------------------------
+
+A second review read the next phase with the specification, the locked limits, the plan and the
+netlists, beside whole-pump runs at sf and ss. Its cases are listed below in the order of the work.
+No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Only tt, slow and fast were judged. The process crossings sf and fs at 1.62 V, -40 C, low R
+       and C, where the ratioed gates and the one-step gate drive have least headroom, were never
+       run.
+     - A binding row judged away from its worst case.
+     - sf and fs are corners of the locked limits, and every row without its own corners runs at
+       all five.
+     - Every row of the locked limits at five corners.
+   * - 12
+     - Supply power at tt moved between 223 and 379 uW with the simulator's step and method, the
+       charge balance of the stage chain missed by 5 to 20 uA, and at sf a 0.2 ns step gave 4.34 V
+       where the load testbench gave 5.52 V.
+     - Binding rows read on figures that depend on the simulator.
+     - Not mended, cause not found. The MIM model is a linear capacitor and single devices conserve
+       charge. A charge meter integrated by the simulator replaced the averaged supply figure. Runs
+       at 1 and 0.1 ns agree, and 0.05, 0.2 and 0.5 ns reach another state. The 1 ns setting is kept
+       and the item stays open.
+     - Convergence table in the design notes. Load and stress testbenches at the converged settings.
+   * - 13
+     - The load testbench read its final value over 11 to 12 us. At sf the output still rose there,
+       so settling read optimistic, the output low and the ripple included the ramp.
+     - Binding rows read on a ramp.
+     - The load testbench prints an error and no figure while its output moves by more than 1 % over
+       the last microsecond.
+     - Rows function, settling and ripple at every corner.
+   * - 14
+     - At sf the stage steps at 20 uA were 1.38, 1.28 and 1.08 V, the output 5.00 V still rising at
+       12 us, settling 9.86 us and ripple 64 mV. At 1.4 V the pump did not start.
+     - Breaks ripple at sf and leaves settling without margin.
+     - Cause found: at sf the g5v0d10v5 PMOS is slower than at ss, which leaves the one-step gate
+       drive near threshold. Precharge switches widened to 36 um. The output rose from 5.00 to 5.57
+       V at 12 us, still on a ramp. Not mended, and listed open.
+     - Rows settling and ripple at sf. Stage testbench step_v at sf.
+   * - 15
+     - At power-up and after EN falls under load the order ref < in < out inverts. The stage-3
+       latch forward-biases by 1.43 V at start-up (fast, -40 C, no load), a stage-3 transfer drain
+       by 0.895 V into the output well after EN falls at 20 uA, and the start-up PMOS and precharge
+       source once the chain collapses.
+     - Breaks the no-forward-bias requirement at every start and stop.
+     - Not built yet. Listed open with the change it needs.
+     - Row stop_forward at every corner. Row forward_v of the stress testbench.
+   * - 16
+     - In steady state the clock generator's squaring node dips 0.60 V below ground every cycle, and
+       VDD forward-biases the stage-1 switched well by 0.26 V at tt, 0.04 V from the budget before
+       any layout parasitic.
+     - Breaks the no-forward-bias requirement every cycle.
+     - The squaring gates of the clock generator are split into a short switch and a limiter (0.16 V
+       at tt, -40 C). The enable NOR of the driver has its long PMOS at VDD (-0.21 V). A balance
+       capacitor cuts the stage-1 well kick from 0.25 to 0.18 V, but the stage-1 pump node still
+       runs 0.43 to 0.54 V ahead of its well on each rising plate edge. Listed open.
+     - Row forward_v of the stress testbench.
+   * - 17
+     - The middles of the series capacitor pairs have no DC path. On silicon their level is set by
+       process charging and leakage, so a MIM may see more than the 5.0 V of the kit's model range.
+     - Risks the MIM oxide and every stress figure.
+     - A make target runs the stress testbench at fast, -40 C, no load, with every node between MIMs
+       alone started 1 V off in either direction. The largest MIM voltage is 3.89 V both ways, and
+       gate and drain stay at 4.57 and 4.09 V.
+     - Make target offsets, recorded in the design notes.
+   * - 18
+     - The clock generator and drivers use 01v8 devices, whose models the kit gives to 1.95 V, while
+       the supply reaches 1.98 V and the phases overshoot the rails.
+     - Devices used past the range of their models.
+     - The stress testbench prints core_v. The figure is stated in the README, and no limit is set.
+     - Stress testbench core_v, stated in the README.
+   * - 19
+     - The non-overlap gap and the nesting of the precharge window were only run without mismatch.
+     - A timing margin not shown where matching sets it.
+     - Rows with 10 fixed-seed samples on the gap and on both window margins, window rows at every
+       corner, and a planted fault that takes the enable from q alone.
+     - Rows gap_mismatch, window_open, window_close and their mismatch rows. Fault enable_from_q on
+       window_open.
+   * - 20
+     - The block testbenches were never run at the crossings the ranges allow (ff 125 C at 1.62 V,
+       sf and fs at 125 C, passives against transistors).
+     - A block may stop at a corner that no row runs.
+     - Not run yet. Listed open.
+     - A make target, still to be written.
+   * - 21
+     - The rows on extracted transistors are judged on the schematic, and the wiring between stage,
+       capacitor and transfer pair is estimated.
+     - Binding rows judged on the wrong netlist.
+     - Not built yet. A gdstk drawing of the pump core with a configuration of kind analog is
+       planned.
+     - Listed open until the layout exists.
+   * - 22
+     - A capacitor drawn smaller or with its plates swapped would pass a schematic-only flow.
+     - A layout slip that no row sees.
+     - Not built yet.
+     - LVS of the pump core, once drawn.
+   * - 23
+     - The path symmetry that sets the ripple is not judged on the extracted core.
+     - A binding row judged on the wrong netlist.
+     - Not built yet.
+     - Row ripple_mismatch on the extracted core, once drawn.

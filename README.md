@@ -34,51 +34,83 @@ under the 1.98 V corner of the supply range.
 ## Results
 
 Every figure below comes from the schematic (transistor netlists with junction areas and estimated
-wire loads, no extracted layout), from the `signoff run` that CI made on commit 6db6a67. Typical is
-tt, 1.8 V, 27 C. Slow is ss, 1.62 V, -40 C with low R and C. Fast is ff, 1.98 V, 125 C with high R
-and C. The load is 20 uA into 20 pF.
+wire loads, no extracted layout). The load figures come from the load runs of a `signoff run` made
+on commit 65d333a in a clean clone. Typical is tt, 1.8 V, 27 C. Slow is ss, 1.62 V, -40 C with low
+R and C. Fast is ff, 1.98 V, 125 C with high R and C. The crossings sf and fs are at 1.62 V, -40 C,
+with low R and C. The load is 20 uA into 20 pF. Nothing is extracted yet, so the extracted column
+that the specification asks for is empty for every row.
 
-| Figure | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| Output voltage (V) | at least 4.6 | 6.72 | 5.86 | 7.37 | met |
-| Output at VDD 1.62 V, worse of -40 and 125 C (V) | at least 4.6 | 5.93 | 5.86 | 6.00 | met |
-| Settling to 90 % after clock start (us) | at most 10 | 2.31 | 6.96 | 1.61 | met |
-| Ripple, peak to peak (mV) | at most 60 | 10.6 | 10.4 | 14.6 | met |
-| Ripple with mismatch, 10 fixed seeds (mV) | at most 60 | 10.3 to 11.4 | | | met |
-| Supply power (uW) | at most 400, tt | 270 | 267 | 463 | met |
-| Efficiency (%) | at least 35, tt | 49.7 | 44.0 | 31.8 | met |
-| Gate-source, gate-drain or gate-well voltage, 0 and 20 uA, -40 and 125 C (V) | at most 5.5 | 4.22 | 3.97 | 4.63 | met |
-| Drain-source voltage, same runs (V) | at most 10.5 | 3.71 | 3.35 | 4.08 | met |
-| Output at VDD 1.4 V, stretch (V) | at least 4.0 | 4.68 | | | met |
-| Junction forward bias after EN falls, 20 uA (V) | at most 0.3 | 0.90 | | | missed, open |
-| Model against transistors (mV) | at most 150 | | | | not built |
+| Figure | Limit | tt | slow | fast | sf | fs | Status |
+|---|---|---|---|---|---|---|---|
+| Output voltage (V) | at least 4.6 | 6.66 | 5.84 | 7.37 | refused | 5.93 | missed at sf, open |
+| Output at VDD 1.62 V, -40 C / 125 C (V) | at least 4.6 | 5.89 / 5.86 | 5.84 / 5.88 | 6.05 / 5.99 | refused / 5.87 | 5.93 / 5.90 | missed at sf, open |
+| Settling to 90 % after clock start (us) | at most 10 | 2.38 | 6.89 | 1.56 | refused | 3.39 | missed at sf, open |
+| Ripple, peak to peak (mV) | at most 60 | 11.3 | 10.7 | 14.9 | refused | 14.3 | missed at sf, open |
+| Ripple with mismatch, 10 fixed seeds (mV) | at most 60 | 10.3 to 12.3 | | | | | met |
+| Supply power (uW) | at most 400, tt | 309 | 257 | 479 | | 241 | met |
+| Efficiency (%) | at least 35, tt | 43.1 | 45.5 | 30.8 | | 49.3 | met |
+| Model against transistors (mV) | at most 150 | | | | | | not built |
 
-Supply power and efficiency are judged at tt only. The fast-corner figures are given for reference.
-The simulated supply power at tt lies near 290 uW with maximum steps of 1 and 0.1 ns and near
-340 uW with 0.2 and 0.5 ns (see the design notes), so those two figures carry that uncertainty. The stress testbench also
-measures junction forward bias, which no locked row judges: up to 1.43 V during start-up (fast,
--40 C, no load) and 0.60 V in steady state, against 0.3 V for no forward-biased well. Both stand in
-`signoff/pending` with the other open items. The verdict of that run was SIGNOFF OPEN: every
-row that failed is on the pending list, and nothing is signed off yet.
+At sf the load testbench refuses its figures, because the output still rises by 0.28 V over the
+last microsecond at 12 us. Read on that ramp before the refusal, the output was 5.57 V, settling
+9.66 us and ripple 39 mV (1 ns step), and with a 0.2 ns step the same deck reached only 2.89 V. The
+sf crossing is not mended, and the design notes give its analysis. Supply power and efficiency
+are judged at tt only, and the other corners are given for reference. The simulated supply power
+depends on the simulator's step (about 290 uW at 1 and 0.1 ns against 325 to 405 uW at 0.05, 0.2
+and 0.5 ns in a debug copy of the testbench), so those two figures carry that uncertainty. Of the
+309 uW at tt, the clock generator and drivers drew 248 uW through their strap (supply_logic_uw)
+and the stages 62 uW (supply_pump_uw).
+
+The stress figures come from single `signoff sim` runs of the stress testbench on the schematic
+at the conditions named, made while the blocks were changed. They were made after the last
+changes to the clock generator, the driver and the stage.
+
+| Figure | Limit | tt, -40 C, 20 uA | fast, -40 C, no load | Status |
+|---|---|---|---|---|
+| Gate-source, gate-drain or gate-well voltage (V) | at most 5.5 | 4.27 | 4.53 | met in these runs |
+| Drain-source voltage (V) | at most 10.5 | 3.70 | 4.05 | met in these runs |
+| Junction forward bias after EN falls at 8 us (V) | at most 0.3 | 1.06 | 0.72 | missed, open |
+| Junction forward bias in steady state (V) | 0.3, no row yet | 0.43 | 0.54 | missed, open |
+| Largest voltage on a core 01v8 device, core_v (V) | 1.95 kit model range | 2.07 | 2.53 | recorded, no limit |
+
+The locked stress rows run at every corner, at 0 and 20 uA and at both temperature ends, in the
+sign-off run. At start-up the stage-3 level-shifter latch forward-biases by up to 1.39 V (fast,
+-40 C, no load), because the order ref < in < out that the wells rely on inverts, and the change
+that mends it is not built. The largest core-device voltage at fast, 125 C, no load was 2.97 V
+before the driver's enable NOR was changed, at a spike of the driver's starved delay node that
+is not explained yet. The lowest supply at which the pump starts has not been measured at each
+corner. The stretch row at VDD 1.4 V gives 4.68 V at tt (earlier sign-off run), and at sf the pump
+did not start at 1.4 V. When EN falls, both phases park high and the 20 uA load discharges the
+20 pF at about 1 V/us, while the stage-3 pump nodes stay up, which is the forward bias after EN
+falls in the table above.
 
 ### Block testbenches
 
-Each block has a short testbench with no locked row. These figures come from `make blocks` at tt on
-the schematic (stage 3 at a fixed input with 20 uA out).
+Each block has a short testbench. The clock generator's gap and the driver's window margins are
+rows of the project's configuration, at every corner and with 10 fixed-seed mismatch samples at tt.
+The other figures have no row. These tt figures come from `signoff sim` runs of each testbench on
+the schematic, made after the changes they describe (stage 3 at a fixed input with 20 uA out).
 
 | Testbench | Figure | tt | Budget |
 |---|---|---|---|
-| clockgen | both-high gap at q1 and q2 (ns) | 1.49 / 1.51 | 0.5 to 4 |
+| clockgen | both-high gap at q1 and q2 (ns) | 1.53 / 1.49 | 0.5 to 4 |
+| clockgen | largest junction forward bias, steady (V) | 0.16 | at most 0.3 |
 | clockgen | lowest phase while EN is low (V) | 1.80 | VDD |
 | driver | plate edge, rise / fall, 10 to 90 % (ns) | 4.10 / 5.08 | |
-| driver | window opens after the plate reaches 10 % (ns) | 1.70 | above 0 |
-| driver | window closes before the plate leaves 10 % (ns) | 3.44 | above 0 |
-| driver | driver power, own logic, 20 MHz (uW) | 6.26 | |
-| stage | step out - in (V) | 1.66 | |
+| driver | window opens after the plate reaches 10 % (ns) | 3.39 | above 0 |
+| driver | window closes before the plate leaves 10 % (ns) | 3.46 | above 0 |
+| driver | driver power, own logic, 20 MHz (uW) | 7.32 | |
+| stage | step out - in (V) | 1.65 | |
 | stage | reverse charge per cycle (% of forward) | 0.001 | at most 10 |
-| stage | largest junction forward bias, steady (V) | 0.25 | at most 0.3 |
-| stage | precharge gate charge per path (fF) | 36.5 | at most 50 |
+| stage | largest junction forward bias, steady (V) | 0.14 | at most 0.3 |
+| stage | precharge gate charge per path (fF) | 44.7 | at most 50 |
 | stage | top-plate parasitic per pump node (fF) | 92 | at most 120 |
+
+The top-plate parasitic was measured before the precharge switches were widened from 28 to 36 um
+and has not been measured since. With 10 mismatch samples at tt the gap lies between 1.34 and
+1.49 ns, and the window margins between 1.64 and 1.82 ns (open) and 3.35 and 3.59 ns (close);
+those samples were run before the enable NOR change that moved the opening to 3.39 ns, and the
+sign-off run below repeats them.
 
 ## Tools
 
@@ -97,20 +129,20 @@ make test     # unit tests, then signoff run on every configuration in signoff/
 `make load CORNER=slow` runs another corner. `make blocks` runs the short testbenches of the clock
 generator, a driver and a stage, and `make tables` remakes the sizing tables in `sizing/tables/`.
 
+`make offsets` runs the stress testbench at fast, -40 C, no load, with every node that only MIM
+capacitors touch started 1 V off its divided value in either direction. Its results are in the
+design notes.
+
 The load testbench also prints the split of supply power. supply_logic_uw is the power drawn
 through the 1 ohm supply strap of the clock generator and the six drivers, so it includes the
 charge they move through the pump capacitors' bottom plates, their own switching and the strap's
 loss. supply_pump_uw is the rest, drawn by stage 1's input, stage 2's gate-drive reference and the
-wells. At tt they are 222 and 41 uW of 263 uW (load testbench, tt, schematic, trapezoidal with
-trtol 1). The load testbench prints an error and no figure when the output still moves by more
-than 1 % over its last microsecond.
+wells. The load testbench prints an error and no figure when the output still moves by more than
+1 % over its last microsecond.
 
 One load run at tt (12 us of the whole pump, every node from 0 V) took 128 s of wall time on one
-thread of an otherwise idle machine with ngspice's default truncation-error bound. With trtol 1,
-which the load and stress testbenches now use, the same run took 823 s at tt and 872 s at sf on
-the shared machine with up to ten simulations on eight cores, about twice the default's cost
-there. A whole `signoff run` makes 33 such transients and took about 11 minutes on 8 cores before
-that change.
+thread of an otherwise idle machine. The whole CI must stay under 200 CPU minutes and 30 minutes
+on 8 cores. CI_TIME
 
 ## Contents
 
