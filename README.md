@@ -61,26 +61,28 @@ and 0.5 ns in a debug copy of the testbench), so those two figures carry that un
 309 uW at tt, the clock generator and drivers drew 248 uW through their strap (supply_logic_uw)
 and the stages 62 uW (supply_pump_uw).
 
-The stress figures come from single `signoff sim` runs of the stress testbench on the schematic
-at the conditions named, made while the blocks were changed. They were made after the last
-changes to the clock generator, the driver and the stage.
+The stress figures come from the same sign-off run, worst over the five corners, 0 and 20 uA and
+both temperature ends, except the row after EN falls, which runs at tt and 20 uA alone.
 
-| Figure | Limit | tt, -40 C, 20 uA | fast, -40 C, no load | Status |
+| Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Gate-source, gate-drain or gate-well voltage (V) | at most 5.5 | 4.27 | 4.53 | met in these runs |
-| Drain-source voltage (V) | at most 10.5 | 3.70 | 4.05 | met in these runs |
-| Junction forward bias after EN falls at 8 us (V) | at most 0.3 | 1.06 | 0.72 | missed, open |
-| Junction forward bias in steady state (V) | 0.3, no row yet | 0.43 | 0.54 | missed, open |
-| Largest voltage on a core 01v8 device, core_v (V) | 1.95 kit model range | 2.07 | 2.53 | recorded, no limit |
+| Gate-source, gate-drain or gate-well voltage (V) | at most 5.5 | 4.58 | fast, -40 C, 20 uA | met |
+| Drain-source voltage (V) | at most 10.5 | 4.02 | fast, 125 C, no load | met |
+| Junction forward bias after EN falls at 8 us (V) | at most 0.3 | 0.94 | tt, 20 uA | missed, open |
+| Junction forward bias, whole run (V) | 0.3, no row yet | 1.39 | fast, -40 C, 20 uA | missed, open |
+| Junction forward bias in steady state (V) | 0.3, no row yet | 0.66 | fast, -40 C, 20 uA | missed, open |
+| Voltage across one MIM capacitor (V) | 5.0 kit model range | 3.94 | fast, -40 C, no load | inside |
+| Largest voltage on a core 01v8 device, core_v (V) | 1.95 kit model range | 3.20 | fast, 125 C, no load | recorded, no limit |
 
 The locked stress rows run at every corner, at 0 and 20 uA and at both temperature ends, in the
 sign-off run. At start-up the stage-3 level-shifter latch forward-biases by up to 1.39 V (fast,
 -40 C, no load), because the order ref < in < out that the wells rely on inverts, and the change
-that mends it is not built. The largest core-device voltage at fast, 125 C, no load was 2.97 V
-before the driver's enable NOR was changed, at a spike of the driver's starved delay node that
-is not explained yet. The lowest supply at which the pump starts has not been measured at each
-corner. The stretch row at VDD 1.4 V gives 4.68 V at tt (earlier sign-off run), and at sf the pump
-did not start at 1.4 V. When EN falls, both phases park high and the 20 uA load discharges the
+that mends it is not built. The largest core-device voltage, 3.20 V at fast, 125 C, no load,
+is not explained yet (a spike at the driver's starved delay node gave 2.97 V before the enable
+NOR change). The lowest supply at which the pump starts has not been measured at each
+corner. In this run the stretch row at VDD 1.4 V was refused at tt, because the output still rose by
+0.12 V over its last microsecond. It had given 4.68 V in an earlier sign-off run, before the
+refusal was added. When EN falls, both phases park high and the 20 uA load discharges the
 20 pF at about 1 V/us, while the stage-3 pump nodes stay up, which is the forward bias after EN
 falls in the table above.
 
@@ -142,7 +144,9 @@ wells. The load testbench prints an error and no figure when the output still mo
 
 One load run at tt (12 us of the whole pump, every node from 0 V) took 128 s of wall time on one
 thread of an otherwise idle machine. The whole CI must stay under 200 CPU minutes and 30 minutes
-on 8 cores. CI_TIME
+on 8 cores. The sign-off run on commit 65d333a took 46.5 minutes and 362 CPU minutes (user time)
+on 8 cores, with 26 load and 21 stress runs, so it is over both budgets, and this stands among the
+open items.
 
 ## Contents
 
