@@ -109,10 +109,9 @@ the schematic, made after the changes they describe (stage 3 at a fixed input wi
 | stage | top-plate parasitic per pump node (fF) | 92 | at most 120 |
 
 The top-plate parasitic was measured before the precharge switches were widened from 28 to 36 um
-and has not been measured since. With 10 mismatch samples at tt the gap lies between 1.34 and
-1.49 ns, and the window margins between 1.64 and 1.82 ns (open) and 3.35 and 3.59 ns (close);
-those samples were run before the enable NOR change that moved the opening to 3.39 ns, and the
-sign-off run below repeats them.
+and has not been measured since. With 10 mismatch samples at tt (sign-off run on commit 65d333a)
+the gap lies between 1.35 and 1.49 ns, and the window margins between 3.28 and 3.81 ns (open) and
+3.37 and 3.60 ns (close).
 
 ## Tools
 
