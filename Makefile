@@ -1,7 +1,8 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+CROSSINGS := fast_low_supply,sf_hot,fs_hot,slow_high_rc,fast_low_rc
 
-.PHONY: load test unit signoff tables blocks offsets clean
+.PHONY: load test unit signoff tables blocks offsets crossings clean
 
 # the main job: the whole pump at one corner, without the mismatch samples
 load:
@@ -26,6 +27,11 @@ blocks:
 # stress at fast, -40 C, no load, with every floating middle node started 1 V off either way
 offsets:
 	signoff sim signoff/pump.toml stress --corner fast --at iload=0 --at temp=-40 --at middle_offset=1,-1 -j 2 --out build/offsets
+
+# block testbenches once at the crossings outside the locked corners, stage at each of its three places
+crossings:
+	signoff sim tb/crossings.toml clockgen driver --corner $(CROSSINGS) -j 2 --out build/crossings/blocks
+	signoff sim tb/crossings.toml stage --corner $(CROSSINGS) --at stage=1,2,3 -j 2 --out build/crossings/stage
 
 clean:
 	rm -rf build
