@@ -423,3 +423,144 @@ Series-pair middles have no DC path
    stage-3 pair takes the offset while the pair's bottom plate swings, and the largest voltage
    occurs across the lower capacitor when the plate is low. The forward bias is the open
    steady-state item at the stage-1 precharge switch, not a middle node.
+
+Crossings
+---------
+
+The specification asks that each block's shortest testbench is run once outside CI at the
+crossings its ranges allow before the corners count as closed. The crossings below are corners of
+their own configuration beside the testbenches, which CI does not run, and make crossings runs the
+clock generator and driver testbenches at each of them and the stage testbench at stages 1, 2 and
+3. The sf and fs crossings keep the other settings of their locked corners.
+
+================  =======  =======  ==========  =========
+Crossing          Process  VDD (V)  Temp (C)    R and C
+================  =======  =======  ==========  =========
+fast_low_supply   ff       1.62     125         high
+sf_hot            sf       1.62     125         low
+fs_hot            fs       1.62     125         low
+slow_high_rc      ss       1.62     -40         high
+fast_low_rc       ff       1.98     125         low
+================  =======  =======  ==========  =========
+
+Every figure in the next table comes from one run of make crossings on commit fb5a7d9
+(schematic, 25 runs, all completed). The stage figures are the worst of the three stages. The tt
+column is given for comparison and comes from signoff sim of the same testbenches on the same
+commit at tt (stage testbench at stages 1, 2 and 3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fast_low_supply
+     - sf_hot
+     - fs_hot
+     - slow_high_rc
+     - fast_low_rc
+     - tt
+     - Budget
+     - Status
+   * - clockgen, smaller both-high gap, gap_min_ns (ns)
+     - 1.63
+     - 1.90
+     - 2.18
+     - 2.87
+     - 0.98
+     - 1.49
+     - 0.5 to 4
+     - met
+   * - clockgen, largest junction forward bias, steady (V)
+     - 0.120
+     - 0.117
+     - 0.102
+     - 0.117
+     - 0.182
+     - 0.158
+     - at most 0.3
+     - met
+   * - driver, window_open_ns (ns)
+     - 4.88
+     - 4.64
+     - 6.50
+     - 5.85
+     - 3.05
+     - 3.39
+     - above 0
+     - met
+   * - driver, window_close_ns (ns)
+     - 4.27
+     - 4.89
+     - 4.88
+     - 4.68
+     - 3.00
+     - 3.46
+     - above 0
+     - met
+   * - stage, smallest step out - in at 20 uA (V)
+     - 1.483
+     - 1.451
+     - 1.455
+     - 1.476
+     - 1.811
+     - 1.651
+     - at least 1.25
+     - met
+   * - stage, reverse charge (% of forward)
+     - 0.050
+     - 0.004
+     - 0.071
+     - under 0.001
+     - 0.315
+     - 0.001
+     - under 10
+     - met
+   * - stage, largest junction forward bias, steady (V)
+     - 0.145
+     - 0.157
+     - 0.152
+     - 0.228
+     - 0.154
+     - 0.140
+     - at most 0.3
+     - met
+   * - stage, largest junction forward bias, start-up (V)
+     - 1.29
+     - 1.28
+     - 1.29
+     - 1.46
+     - 1.51
+     - 1.44
+     - at most 0.3
+     - missed, as at tt
+   * - stage, precharge gate charge per path, gate_ff (fF)
+     - 49.4
+     - 46.6
+     - 49.2
+     - 41.6
+     - 52.4
+     - 47.0
+     - 50, for supply power at tt
+     - recorded
+   * - stage, top-plate parasitic per pump node, node_ff (fF)
+     - 106.7
+     - 103.2
+     - 110.1
+     - 107.9
+     - 105.5
+     - 106.7
+     - at most 120
+     - met
+
+Every steady figure meets its budget at every crossing. The stage testbench fixes in and ref at
+steps of 0.94 VDD less the load droop, so at 1.62 V the steps are measured on inputs 1.42 V
+apart. The smallest step, 1.451 V, is at sf_hot, stage 2, and the largest steady forward bias,
+0.228 V, at slow_high_rc, stage 2. The gap at fast_low_rc equals the gap at the locked fast corner
+(0.98 ns), so the resistors and capacitors of the kit hardly move the clock generator.
+
+The start-up forward bias exceeds 0.3 V at every crossing and at tt. In a copy of the stage
+testbench that prints each junction (fast_low_rc and tt, stage 2) it is the drain of the gate
+pull-down at ga against its p-well at ref, while in still rises from 0 V and ga follows it below
+ref. It is the inverted node order of the open well-selector work, not an effect of the
+crossings. The precharge gate charge reaches 52.4 fF at fast_low_rc, stage 1, over the 50 fF that
+the plan sets for supply power at typical. It is recorded here and judged at tt only, where it is
+47.0 fF.
