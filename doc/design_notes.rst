@@ -411,12 +411,12 @@ Series-pair middles have no DC path
    results below come from that target on the schematic with the 28 um precharge switches and the
    driver before its enable NOR change (commit b1fbd42).
 
-   ========  ==========  ==========  ==========  ===================
-   Offset    mim_v (V)   gate_v (V)  drain_v (V)  forward_steady_v (V)
-   ========  ==========  ==========  ==========  ===================
-   +1 V      3.89        4.57        4.09        0.58
-   -1 V      3.89        4.56        4.07        0.57
-   ========  ==========  ==========  ==========  ===================
+   ========  ===========  ===========  ============  ====================
+   Offset    mim_v (V)    gate_v (V)   drain_v (V)   forward_steady_v (V)
+   ========  ===========  ===========  ============  ====================
+   +1 V      3.89         4.57         4.09          0.58
+   -1 V      3.89         4.56         4.07          0.57
+   ========  ===========  ===========  ============  ====================
 
    Every MIM stays inside the kit's 5.0 V model range, and gate and drain stay inside 5.5 and
    10.5 V. The largest MIM voltage moves by less than 10 mV, because the middle node of a

@@ -74,7 +74,7 @@ for every one of them and no requirement was eased. A later review of the plan a
      - A binding row judged away from its worst case.
      - The slow corner takes low R and C, the fast corner high R and C. The crossings sf and fs are
        run outside CI before the corners are closed.
-     - Row vout_worst at the slow corner. The crossing runs are not made yet.
+     - Row vout_worst at the slow corner, and the block testbenches at the crossings (make crossings, results in the design notes).
    * - 8
      - The gate pull-up of the precharge switch was gated by the other pump node, so the gate
        floated through the non-overlap gap (the output fell to 0.66 V at typical). It also sat in the
@@ -195,8 +195,11 @@ No requirement was eased.
      - The block testbenches were never run at the crossings the ranges allow (ff 125 C at 1.62 V,
        sf and fs at 125 C, passives against transistors).
      - A block may stop at a corner that no row runs.
-     - Not run yet. Listed open.
-     - A make target, still to be written.
+     - make crossings runs the clock generator, driver and stage testbenches there. Every steady
+       figure meets its budget (smallest stage step 1.45 V, gap 0.98 to 2.87 ns). The stage
+       testbench forward-biases by up to 1.51 V at start-up, the node-order case, and that stays
+       listed open.
+     - Make target crossings, recorded in the design notes.
    * - 21
      - The rows on extracted transistors are judged on the schematic, and the wiring between stage,
        capacitor and transfer pair is estimated.

@@ -105,11 +105,11 @@ the schematic, made after the changes they describe (stage 3 at a fixed input wi
 | stage | step out - in (V) | 1.65 | |
 | stage | reverse charge per cycle (% of forward) | 0.001 | at most 10 |
 | stage | largest junction forward bias, steady (V) | 0.14 | at most 0.3 |
-| stage | precharge gate charge per path (fF) | 44.7 | at most 50 |
-| stage | top-plate parasitic per pump node (fF) | 92 | at most 120 |
+| stage | precharge gate charge per path (fF) | 47.0 | at most 50 |
+| stage | top-plate parasitic per pump node (fF) | 106.7 | at most 120 |
 
-The top-plate parasitic was measured before the precharge switches were widened from 28 to 36 um
-and has not been measured since. With 10 mismatch samples at tt (sign-off run on commit 65d333a)
+The stage figures are the worst of the three stages at tt (stage testbench with `--at stage=1,2,3`,
+schematic, after the 36 um switches and the balance capacitors). With 10 mismatch samples at tt (sign-off run on commit 65d333a)
 the gap lies between 1.35 and 1.49 ns, and the window margins between 3.28 and 3.81 ns (open) and
 3.37 and 3.60 ns (close).
 
@@ -129,6 +129,10 @@ make test     # unit tests, then signoff run on every configuration in signoff/
 
 `make load CORNER=slow` runs another corner. `make blocks` runs the short testbenches of the clock
 generator, a driver and a stage, and `make tables` remakes the sizing tables in `sizing/tables/`.
+
+`make crossings` runs the clock generator, driver and stage testbenches at the crossings that the
+ranges allow outside the locked corners (ff at 1.62 V and 125 C, sf and fs at 125 C, ss with high R
+and C, ff with low R and C), from `tb/crossings.toml`. Its results are in the design notes.
 
 `make offsets` runs the stress testbench at fast, -40 C, no load, with every node that only MIM
 capacitors touch started 1 V off its divided value in either direction. Its results are in the
