@@ -30,9 +30,9 @@ xstage2 n1 n2 a2 b2 enable_a2 enable_b2 VDD VSS pump_stage
 xstage3 n2 VOUT a3 b3 enable_a3 enable_b3 n1 VSS pump_stage
 
 * transfer pairs, the third is the output stage
-xtransfer1 a1 b1 n1 pump_transfer
-xtransfer2 a2 b2 n2 pump_transfer
-xtransfer3 a3 b3 VOUT pump_transfer
+xtransfer1 a1 b1 n1 VSS pump_transfer
+xtransfer2 a2 b2 n2 VSS pump_transfer
+xtransfer3 a3 b3 VOUT VSS pump_transfer
 
 * estimated wire loads
 * bottom plates: metal3 at 12.4 aF/um2 and 41 aF/um of edge, plus the driver feed

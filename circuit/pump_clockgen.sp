@@ -34,9 +34,12 @@ xsquare1pl square1 vss pfoot1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.05 ad=0.121
 xhold1 vss ramp1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdrive1n drive1 square1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdrive1p drive1 square1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* 0.84/1.68: fan-out 9 into about 28 fF of driver inputs, nand and route, 0.14 ns at tt (fan-out table)
+* 0.84/1.68 inverter strength: fan-out 9 into about 28 fF of driver inputs, nand and route, 0.14 ns at tt
+* (fan-out table), with each pfet of the nor stack twice as wide
 xout1n q1 drive1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xout1p q1 drive1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xout1p q1 drive1 outmid1 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xout1pe outmid1 enbar vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xout1ne q1 enbar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * phase 2 from nand(clockbar, en, q1)
 xnand2c nand2 clockbar vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -58,5 +61,13 @@ xhold2 vss ramp2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1.2 ad=0.2436 as=0.243
 xdrive2n drive2 square2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdrive2p drive2 square2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xout2n q2 drive2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xout2p q2 drive2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xout2p q2 drive2 outmid2 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xout2pe outmid2 enbar vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xout2ne q2 enbar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* both phases parked low while en is low
+* Every precharge window then opens and both transfer switches of each stage conduct back from its
+* output, so the chain collapses towards VDD through gates referred to its own nodes.
+xenbarn enbar en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenbarp enbar en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends pump_clockgen

@@ -13,13 +13,13 @@ cenable1a enable1a 0 150f
 .ic v(node1a)=0 v(node1b)=0 v(node1c)=0 v(node2a)=0 v(node2b)=0 v(node2c)=0
 .save v(q1) v(q2) v(plate1a) v(plate2a) i(vgenerator)
 .save v(generator_supply) v(xgenerator.clockbar) v(xgenerator.clock) v(xgenerator.nand1) v(xgenerator.stack1a) v(xgenerator.stack1b) v(xgenerator.ramp1) v(xgenerator.limit1) v(xgenerator.nfoot1) v(xgenerator.pfoot1) v(xgenerator.square1)
-.save v(xgenerator.drive1) v(xgenerator.nand2) v(xgenerator.stack2a) v(xgenerator.stack2b) v(xgenerator.ramp2) v(xgenerator.limit2) v(xgenerator.nfoot2) v(xgenerator.pfoot2) v(xgenerator.square2) v(xgenerator.drive2)
+.save v(xgenerator.enbar) v(xgenerator.outmid1) v(xgenerator.outmid2) v(xgenerator.drive1) v(xgenerator.nand2) v(xgenerator.stack2a) v(xgenerator.stack2b) v(xgenerator.ramp2) v(xgenerator.limit2) v(xgenerator.nfoot2) v(xgenerator.pfoot2) v(xgenerator.square2) v(xgenerator.drive2)
 .tran 0.1n 400n uic
 
 * parked while en is low
-.meas tran parked_q1 min v(q1) from=40n to=100n
-.meas tran parked_q2 min v(q2) from=40n to=100n
-.meas tran parked_min_v param='min(parked_q1, parked_q2)'
+.meas tran parked_q1 max v(q1) from=40n to=100n
+.meas tran parked_q2 max v(q2) from=40n to=100n
+.meas tran parked_max_v param='max(parked_q1, parked_q2)'
 
 * both-high gap at the rising and the falling clock edge
 .meas tran gap_rise trig v(q2) val={vdd/2} td=300n rise=1 targ v(q1) val={vdd/2} td=300n fall=1
@@ -57,6 +57,7 @@ cenable1a enable1a 0 150f
 .meas tran under_stack2b min v(xgenerator.stack2b) from=300n to=400n
 .meas tran under_nfoot2 min v(xgenerator.nfoot2) from=300n to=400n
 .meas tran under_q1 min v(q1) from=300n to=400n
+.meas tran under_enbar min v(xgenerator.enbar) from=300n to=400n
 .meas tran under_q2 min v(q2) from=300n to=400n
 .meas tran over_clockbar max par('v(xgenerator.clockbar)-v(generator_supply)') from=300n to=400n
 .meas tran over_clock max par('v(xgenerator.clock)-v(generator_supply)') from=300n to=400n
@@ -73,6 +74,9 @@ cenable1a enable1a 0 150f
 .meas tran over_limit2 max par('v(xgenerator.limit2)-v(generator_supply)') from=300n to=400n
 .meas tran over_pfoot2 max par('v(xgenerator.pfoot2)-v(generator_supply)') from=300n to=400n
 .meas tran over_q1 max par('v(q1)-v(generator_supply)') from=300n to=400n
+.meas tran over_enbar max par('v(xgenerator.enbar)-v(generator_supply)') from=300n to=400n
+.meas tran over_outmid1 max par('v(xgenerator.outmid1)-v(generator_supply)') from=300n to=400n
+.meas tran over_outmid2 max par('v(xgenerator.outmid2)-v(generator_supply)') from=300n to=400n
 .meas tran over_q2 max par('v(q2)-v(generator_supply)') from=300n to=400n
-.meas tran forward_v param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(-under_clockbar, -under_clock), -under_nand1), -under_ramp1), -under_square1), -under_drive1), -under_nand2), -under_ramp2), -under_square2), -under_drive2), -under_stack1a), -under_stack1b), -under_nfoot1), -under_stack2a), -under_stack2b), -under_nfoot2), -under_q1), -under_q2), over_clockbar), over_clock), over_nand1), over_ramp1), over_square1), over_drive1), over_nand2), over_ramp2), over_square2), over_drive2), over_limit1), over_pfoot1), over_limit2), over_pfoot2), over_q1), over_q2)'
+.meas tran forward_v param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(-under_clockbar, -under_clock), -under_nand1), -under_ramp1), -under_square1), -under_drive1), -under_nand2), -under_ramp2), -under_square2), -under_drive2), -under_stack1a), -under_stack1b), -under_nfoot1), -under_stack2a), -under_stack2b), -under_nfoot2), -under_q1), -under_q2), over_clockbar), over_clock), over_nand1), over_ramp1), over_square1), over_drive1), over_nand2), over_ramp2), over_square2), over_drive2), over_limit1), over_pfoot1), over_limit2), over_pfoot2), over_q1), over_q2), -under_enbar), over_enbar), over_outmid1), over_outmid2)'
 .end

@@ -34,7 +34,7 @@ reb eb_source eb 300
 
 * device under test
 xdut in out a b ea eb ref 0 pump_stage
-xpass a b out pump_transfer
+xpass a b out 0 pump_transfer
 
 * pump capacitors
 * ngspice's .if breaks the kit library, so both kinds are placed and the unused one hangs off 1 Gohm
