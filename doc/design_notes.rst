@@ -403,6 +403,33 @@ No current to read at the top cell's supply pin
    drivers' share contains the charge that the plates move into the pump capacitors, which is
    most of the power the pump delivers.
 
+Pump nodes stayed up after EN fell
+   With both phases parked high on EN low, the pump nodes and n1 and n2 held their charge while the
+   20 uA load emptied VOUT at about 1 V/us, and a stage-3 transfer drain forward-biased into the
+   output well by 0.936 V (stress testbench, tt, 20 uA, EN falling at 8 us, schematic). The clock
+   generator now parks both phases low. Every enable then rises, every precharge window opens, and
+   both transfer switches of each stage conduct back from its output, so the chain empties towards
+   VDD through switches whose gates sit on the stage's own nodes. Each transfer switch now sits in
+   its own well at the higher of its pump node and the stage output.
+
+   Parked low, the worst junction after EN fell was 0.89 V with the transfer wells still at the
+   output and 0.84 V with them on selectors, then at the stage-3 start-up PMOS, whose source at n2
+   leads VOUT once the load has emptied it (tt, 20 uA, EN falling at 8 us). At ff, 1.98 V, -40 C
+   and no load it was 0.40 V. Putting the start-up PMOS on a selector as well moved the worst to the
+   stage-3 latch (0.82 V) and raised the start-up gate stress at tt from 4.05 to 4.80 V, so that
+   part was not kept. The latch wells need the reworked selectors of the node-order review before
+   the stop row can hold. These three runs are the stop row's attempts 2 and 3 and a partial one.
+
+   After EN falls the output drops quickly while the stages empty back, then the load alone
+   discharges it (stress testbench, schematic, phases parked low, transfer wells on selectors):
+
+   ============================  =======  ========  ========  ======  ======
+   Case                          EN low   +100 ns   +1 us     +2 us   +4 us
+   ============================  =======  ========  ========  ======  ======
+   tt, 20 uA (V)                 6.70     5.56      4.16      3.16    1.30
+   ff, 1.98 V, -40 C, 0 uA (V)   7.71     5.97      5.04      4.93    4.85
+   ============================  =======  ========  ========  ======  ======
+
 Series-pair middles have no DC path
    The middles of the stage-3 capacitor pairs and of the level-shifter coupling pairs touch only
    MIM capacitors, so on silicon their level is set by process charging and leakage, not by the

@@ -58,7 +58,7 @@ bload load 0 i={iload}*tanh(v(load)/0.1)
 
 * device currents for the charge figures
 .save v(in) v(out) v(ref) v(a) v(b) v(ea) v(eb) v(xdut.ga) v(xdut.gb) v(xdut.wa) v(xdut.wb)
-+ v(xdut.eap) v(xdut.ebp) v(xdut.eapb) v(xdut.ebpb) v(xdut.ea_mid) v(xdut.eb_mid)
++ v(xdut.eap) v(xdut.ebp) v(xdut.eapb) v(xdut.ebpb) v(xdut.ea_mid) v(xdut.eb_mid) v(xpass.wella) v(xpass.wellb)
 + @m.xdut.xprecharge_a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xprecharge_b.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xpass.xpass_a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xpass.xpass_b.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xdut.xstart.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xpull_down_a.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -106,12 +106,12 @@ let junction_1 = v(a) - v(xdut.wa)
 let junction_2 = v(in) - v(xdut.wa)
 let junction_3 = v(xdut.ga) - v(xdut.wa)
 let junction_4 = v(ref) - v(xdut.ga)
-let junction_5 = v(a) - v(out)
+let junction_5 = v(a) - v(xpass.wella)
 let junction_6 = v(b) - v(xdut.wb)
 let junction_7 = v(in) - v(xdut.wb)
 let junction_8 = v(xdut.gb) - v(xdut.wb)
 let junction_9 = v(ref) - v(xdut.gb)
-let junction_10 = v(b) - v(out)
+let junction_10 = v(b) - v(xpass.wellb)
 let junction_11 = v(xdut.eap) - v(in)
 let junction_12 = v(xdut.eapb) - v(in)
 let junction_13 = v(xdut.ebp) - v(in)
@@ -124,9 +124,13 @@ let junction_19 = -v(xdut.wa)
 let junction_20 = -v(xdut.wb)
 let junction_21 = -v(ref)
 let junction_22 = (v(in) - v(out))*inside - 10*(1 - inside)
+let junction_23 = v(out) - v(xpass.wella)
+let junction_24 = v(out) - v(xpass.wellb)
+let junction_25 = -v(xpass.wella)
+let junction_26 = -v(xpass.wellb)
 let forward_v = -10
 let startup_forward_v = -10
-foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22
+foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   let steady = vecmax(junction_$index*inside - 10*(1 - inside))
   let early = vecmax(junction_$index*(1 - inside) - 10*inside)
   let forward_v = forward_v*(forward_v ge steady) + steady*(steady gt forward_v)
@@ -159,9 +163,11 @@ let oxide_20 = v(xdut.eapb) - v(ref)
 let oxide_21 = v(xdut.ebp) - v(in)
 let oxide_22 = v(xdut.ebpb) - v(in)
 let oxide_23 = v(xdut.ebpb) - v(ref)
+let oxide_24 = v(b) - v(xpass.wella)
+let oxide_25 = v(a) - v(xpass.wellb)
 let gate_v = 0
 let startup_gate_v = 0
-foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23
+foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let steady = vecmax(abs(oxide_$index)*inside)
   let early = vecmax(abs(oxide_$index)*(1 - inside))
   let gate_v = gate_v*(gate_v ge steady) + steady*(steady gt gate_v)

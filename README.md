@@ -10,7 +10,7 @@ driven from the node one step below the stage input through a capacitive level s
 every oxide within two stage steps. The pump capacitors are cap_mim_m3_1.
 
 ```
- CLK ──► pump_clockgen ──► q1, q2 (never low together; EN low parks both high)
+ CLK ──► pump_clockgen ──► q1, q2 (low together only while EN is low)
                               │
                               ▼
                    6 x pump_driver ──► plates ──► 5 pF pump capacitors
@@ -25,7 +25,7 @@ every oxide within two stage steps. The pump capacitors are cap_mim_m3_1.
 | VDD | supply | core supply, 1.62 to 1.98 V, also the input of stage 1 |
 | VSS | supply | ground and substrate |
 | CLK | input | 20 MHz clock, VDD levels |
-| EN | input | high runs the pump, low parks both phases high |
+| EN | input | high runs the pump, low parks both phases low and empties the stages back towards VDD |
 | VOUT | output | pumped output |
 
 The core devices of the clock generator and drivers are specified by the kit to 1.95 V, 30 mV
@@ -82,9 +82,14 @@ is not explained yet (a spike at the driver's starved delay node gave 2.97 V bef
 NOR change). The lowest supply at which the pump starts has not been measured at each
 corner. In this run the stretch row at VDD 1.4 V was refused at tt, because the output still rose by
 0.12 V over its last microsecond. It had given 4.68 V in an earlier sign-off run, before the
-refusal was added. When EN falls, both phases park high and the 20 uA load discharges the
-20 pF at about 1 V/us, while the stage-3 pump nodes stay up, which is the forward bias after EN
-falls in the table above.
+refusal was added. When EN falls, both phases park low. Every precharge window opens and
+both transfer switches of each stage conduct back from its output, so the stages empty towards
+VDD through their own switches. On the schematic with 20 uA the output falls from 6.70 V to 5.56 V
+within 100 ns and to 4.16 V within 1 us, and the load then empties it at about 1 V/us (tt,
+stress testbench with EN falling at 8 us). With no load it falls from 7.71 V to 5.04 V within
+1 us and then holds near 4.9 V (ff, 1.98 V, -40 C). Once the load has taken the output under n2,
+the stage-3 start-up PMOS forward-biases by 0.84 V at tt, which is the stop row's miss in the
+table above.
 
 ### Block testbenches
 
