@@ -229,45 +229,45 @@ Driver output floated between phases
    that long.
 
 Supply power depends on the simulator step
-   At tt and 20 uA the whole pump reached a different state for each choice of maximum step and
-   integration method, with the same netlist. Supply power came out between 223 and 379 uW over
-   trapezoidal and Gear integration, maximum steps of 0.1 to 1 ns and reltol down to 1e-4, and the
-   stage chain's charge seemed not to close by 5 to 20 uA.
+   At tt and 20 uA the whole pump settles to a supply power that moves with the maximum step and
+   does not converge down to 0.1 ns. The output converges far better. In steady state (12 us runs,
+   read from 11 to 12 us, output slope under 2 mV/us) the output lies between 6.656 and 6.712 V over
+   every setting run, within 19 mV between 1 and 0.2 ns, while supply power falls from 306 uW at 1
+   ns to 288 uW at 0.2 ns and 263 uW at 0.1 ns. reltol 1e-4 moves neither figure by more than 4 uW
+   or 3 mV, and Gear integration lands within 7 uW and 6 mV of trapezoidal at 1 ns.
 
-   The charge bookkeeping is sound. A charge meter (the supply current fed into a 1 F capacitor,
-   so that the simulator integrates it with its own method) agrees with the average of the
-   sampled supply current within 0.1 % under trapezoidal integration and within 1.4 % under Gear.
-   The kit's cap_mim_m3_1 is a plain linear capacitance, so the floating middles of the series
-   pairs and of the level-shifter coupling pairs keep their charge. Driven alone by periodic
-   sources, a precharge switch (drain and source swapping every cycle) and a stage-3 capacitor
-   pair with its floating middle each created less than 0.1 fA of net charge, trapezoidal at 1 ns
-   and Gear at 0.2 ns. A junction diode has two terminals and cannot create charge. With the
-   stages on their own metered supply and return, the current into the chain less the returns and
-   the load (the balance below) is 0 to 6 uA near the reference. That is about the charge which the load and pump capacitors
-   gain while the output still rises by 0.12 to 0.14 V per us.
+   The figures come from a debug copy of the load testbench on the present schematic, with the
+   stages on their own metered supply and return. Each meter is a current-controlled source into
+   a 1 F capacitor, so the simulator integrates the charge with its own method. The balance is the
+   current into the stage chain less its return and the load current. In steady state it must be
+   zero, and it is 7.4 uA at 1 ns, 0.6 uA at 0.2 ns and -6.5 uA at 0.1 ns, so the integration
+   creates charge at the coarse step and loses it at the fine one. The floating middles of the
+   level-shifter coupling pairs drift by 3 mV/us at 1 ns and by 0.1 to 0.2 mV/us at the finer
+   steps, which points at the same error. The kit's cap_mim_m3_1 is a linear capacitance, and
+   each device driven alone by periodic sources conserves charge, so the error arises only in the
+   whole circuit. Its cause is not found.
 
-   The spread follows the maximum step and does not shrink with it. Runs at 1 and 0.1 ns fall
-   within 16 mV and between 286 and 307 uW. Steps of 0.2 and 0.5 ns give 8 to 17 % more supply
-   power and 30 to 60 mV less output, and 0.05 ns gives 404 uW and 6.47 V with the output still
-   rising by 0.3 V per us, so even the start-up moves. Neither reltol 1e-4 nor trtol 1 moves the
-   0.5 ns run. In the 1 and 0.1 ns runs the balance matches, within 5 uA, the charge that the
-   load and pump capacitors gain over the window (about 4.5 uA from the drift of vout, n1, n2 and
-   the pump nodes). In the 0.05, 0.2 and 0.5 ns runs it exceeds that by about 9 to 21 uA, so
-   charge is created or lost in those runs although each device alone conserves it. The cause is
-   not found.
-   Turning device bypass off (bypass = 0) left the 0.5 ns run unchanged to the last digit.
+   The load and stress testbenches keep trapezoidal integration, a 1 ns maximum step and reltol
+   1e-3. At 0.2 ns the balance closes within 1 uA, but the run costs 1.5 times as much, supply power
+   still differs by 9 % from the 0.1 ns run, and no setting meets 20 mV, 3 % and 1 uA together.
+   Supply power and efficiency at tt therefore carry about 10 % of uncertainty (the 306 uW of the
+   1 ns run against a limit of 400 uW, and 43 % efficiency against 35 %), more than the 3 % the
+   setting was meant to reach. In steady state the output agrees within 56 mV and the ripple
+   within 2 mV over every setting run.
 
-   The load and stress testbenches integrate trapezoidally with a 1 ns maximum step, reltol 1e-3
-   and the default trtol. trtol 1 lands within 2 mV and 3 % of the 0.1 ns, reltol 1e-4 run, while
-   the default lands within 11 mV and 4 %, but trtol 1 doubles the CPU time of a load run and
-   would take the whole sign-off past its budget of 200 CPU minutes. Neither is a converged
-   setting, and every figure of supply power and efficiency still carries the spread above.
+   At sf the step does not matter by itself. There the start-up sits on the edge of the
+   near-threshold gate drive described under the sf crossing, and a 0.1 V difference in n1 in the
+   first microsecond changes the whole trajectory. The same 4 us debug run gave 2.41 V at 1 ns and
+   at 0.1 ns with reltol 1e-4, 2.25 V at 0.5 ns, 2.76 V with a 5 ns bound, and 1.75 V at 0.2 ns,
+   where stage 2 had not yet begun to pump (n2 equal to n1). The spread at sf is a margin problem of
+   the circuit, not of the simulator.
 
-   The table comes from a debug copy of the load testbench (stages on their own supply and
-   return, charge meters, schematic) at tt and 20 uA, stopped at 4 us and read from 3 to 4 us,
-   so the output is still rising and the figures compare the same transient, not the settled
-   pump. CPU seconds are of one run on the shared machine, with up to ten simulations on eight
-   cores, about three times those of an idle machine.
+   The steady runs below stop at 12 us and read the last microsecond. The 4 us runs read 3 to 4 us,
+   while the output still rises by 0.1 to 0.17 V per us, so they compare one transient and not the
+   settled pump. trtol is at its default of 7 throughout. CPU seconds are user time of one run on
+   the shared machine with up to eight simulations on eight cores.
+
+   Steady state, 12 us:
 
    .. list-table::
       :header-rows: 1
@@ -275,7 +275,6 @@ Supply power depends on the simulator step
       * - Method
         - Maximum step (ns)
         - reltol
-        - trtol
         - vout_v (V)
         - supply_uw (uW)
         - Balance (uA)
@@ -283,109 +282,171 @@ Supply power depends on the simulator step
       * - trapezoidal
         - 1
         - 1e-3
-        - 7
-        - 6.664
-        - 285.6
-        - -0.1
-        - 133
-      * - trapezoidal
-        - 0.5
-        - 1e-3
-        - 7
-        - 6.609
-        - 348.7
-        - 25.8
-        - 133
+        - 6.662
+        - 306.3
+        - 7.4
+        - 348
       * - trapezoidal
         - 0.2
         - 1e-3
-        - 7
-        - 6.625
-        - 323.6
-        - 13.8
-        - 196
+        - 6.681
+        - 287.8
+        - 0.6
+        - 536
       * - trapezoidal
         - 0.1
         - 1e-3
-        - 7
-        - 6.658
-        - 289.6
-        - 4.0
-        - 301
-      * - trapezoidal
-        - 0.05
-        - 1e-3
-        - 7
-        - 6.473
-        - 404.3
-        - 32.2
-        - 569
+        - 6.712
+        - 262.6
+        - -6.5
+        - 860
       * - trapezoidal
         - 1
         - 1e-4
-        - 7
-        - 6.648
-        - 296.7
-        - 4.3
-        - 390
+        - 6.662
+        - 308.8
+        - 9.3
+        - 1224
       * - trapezoidal
-        - 0.5
-        - 1e-4
-        - 7
-        - 6.611
-        - 346.6
-        - 25.2
-        - 387
-      * - trapezoidal
-        - 0.1
-        - 1e-4
-        - 7
-        - 6.653
-        - 297.6
-        - 6.5
-        - 512
-      * - trapezoidal
-        - 1
-        - 1e-3
-        - 1
-        - 6.655
-        - 288.6
-        - 1.1
-        - 285
-      * - trapezoidal
-        - 0.5
-        - 1e-3
-        - 1
-        - 6.611
-        - 346.6
-        - 25.1
-        - 370
-      * - Gear
-        - 1
-        - 1e-3
-        - 7
-        - 6.648
-        - 306.5
-        - 9.2
-        - 225
-      * - Gear
         - 0.2
+        - 1e-4
+        - 6.678
+        - 292.1
+        - 3.1
+        - 1428
+      * - Gear
+        - 1
         - 1e-3
-        - 7
-        - 6.590
-        - 347.6
-        - 21.2
-        - 287
+        - 6.656
+        - 312.7
+        - 9.4
+        - 703
 
-   Cells not run: Gear at 0.05, 0.1 and 0.5 ns, reltol 1e-4 at 0.05 and 0.2 ns and with Gear, and
-   trtol 1 below 0.5 ns. At sf only two runs were made, because one sf run of 12 us costs 8 to 15
-   minutes of CPU on the shared machine. The debug copy (trapezoidal, 1 ns, reltol 1e-3, trtol 7)
-   read 4.98 V, 336 uW and a balance of 37 uA over 11 to 12 us with the output still rising by
-   0.29 V. The load testbench at the chosen settings read 5.52 V over the same microsecond, still
-   rising by 0.22 V, and refused the figure. The sf start-up is limited by the one-step gate drive
-   of stages 2 and 3 and moves by 0.54 V with trtol alone, so no sf figure at 12 us is settled.
-   Run to 16 us at the chosen settings, the debug copy reached 5.82 V at sf and moved by less than
-   0.1 mV over its last microsecond, at a cost of 1241 CPU seconds.
+   Start-up, 4 us:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Method
+        - Maximum step (ns)
+        - reltol
+        - vout_v (V)
+        - supply_uw (uW)
+        - Balance (uA)
+        - CPU (s)
+      * - trapezoidal
+        - 1
+        - 1e-3
+        - 6.592
+        - 337.9
+        - 12.6
+        - 134
+      * - trapezoidal
+        - 0.5
+        - 1e-3
+        - 6.620
+        - 339.2
+        - 18.4
+        - 146
+      * - trapezoidal
+        - 0.2
+        - 1e-3
+        - 6.616
+        - 315.7
+        - 4.9
+        - 201
+      * - trapezoidal
+        - 0.1
+        - 1e-3
+        - 6.646
+        - 290.1
+        - -2.6
+        - 300
+      * - trapezoidal
+        - 1
+        - 1e-4
+        - 6.586
+        - 342.6
+        - 14.9
+        - 385
+      * - trapezoidal
+        - 0.5
+        - 1e-4
+        - 6.622
+        - 334.5
+        - 16.7
+        - 400
+      * - trapezoidal
+        - 0.2
+        - 1e-4
+        - 6.609
+        - 322.5
+        - 7.9
+        - 493
+      * - trapezoidal
+        - 0.1
+        - 1e-4
+        - 6.641
+        - 295.2
+        - -0.8
+        - 554
+      * - Gear
+        - 1
+        - 1e-3
+        - 6.575
+        - 351.5
+        - 16.6
+        - 244
+      * - Gear
+        - 0.5
+        - 1e-3
+        - 6.688
+        - 293.0
+        - 4.9
+        - 255
+      * - Gear
+        - 0.2
+        - 1e-3
+        - 6.592
+        - 338.8
+        - 12.9
+        - 244
+      * - Gear
+        - 0.1
+        - 1e-3
+        - 6.616
+        - 296.3
+        - -5.7
+        - 309
+      * - Gear
+        - 1
+        - 1e-4
+        - 6.596
+        - 340.1
+        - 15.2
+        - 590
+      * - Gear
+        - 0.5
+        - 1e-4
+        - 6.655
+        - 308.3
+        - 8.2
+        - 614
+      * - Gear
+        - 0.2
+        - 1e-4
+        - 6.598
+        - 335.9
+        - 13.1
+        - 642
+      * - Gear
+        - 0.1
+        - 1e-4
+        - 6.613
+        - 304.4
+        - -1.7
+        - 596
+
 Output read on a ramp at sf
    At sf the output of the load testbench still rose by 4 % per microsecond at 12 us, and the
    output, settling and ripple were read on that ramp. The load testbench now compares the

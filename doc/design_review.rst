@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had only the specification and
 the plan. Each finding below is a case that the plan, as first written, failed. The plan was changed
 for every one of them and no requirement was eased. A later review of the plan added findings 9 and
-10, and a review of the next phase added findings 11 to 23.
+10, a review of the next phase added findings 11 to 23, and a review of the node-order change added
+findings 24 to 29.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +218,63 @@ No requirement was eased.
      - A binding row judged on the wrong netlist.
      - Not built yet.
      - Row ripple_mismatch on the extracted core, once drawn.
+
+Node order at power-up and after EN falls
+-----------------------------------------
+
+The change proposed for finding 15 was given, with the specification and the plan, to a reviewer
+who had no part in it. It had four parts: the level-shifter PMOS in an n-well at the higher of in
+and ref, the isolated p-wells at the lower of ref and out, the start-up PMOS and each transfer switch
+in a well at the higher of its two nodes (each selector a cross-coupled pair), and both phases parked
+low while EN is low, so that every precharge window opens and each stage empties back through its own
+switches. The reviewer simulated a copy of the schematic with the change applied (tt, 27 C, 20 uA,
+and ff, 1.98 V, -40 C, no load, EN falling at 3 us and rising at 5 us, and a supply ramp with EN
+held low). That copy is not part of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 42
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or status
+   * - 24
+     - The p-well selector stops ngspice ("timestep too small" at 11 to 23 ns) in every run that has
+       it, with the p-well floating between its two NMOS at 1.09 V.
+     - The part cannot be judged.
+     - Not built. The p-wells stay at ref.
+   * - 25
+     - At power-up the latch still forward-biases by 1.04 V (tt) and 1.14 V (ff, -40 C). The selector
+       is in its dead zone (n1 1.72 V, n2 1.61 V) and the coupled edge lifts eap to 2.35 V, above
+       both of its rails.
+     - Breaks the no-forward-bias requirement at every start.
+     - Not built. The latch well must also cover the latch's own outputs, or the level shifters must
+       be held until the order is restored.
+   * - 26
+     - With the latch well raised, eap is no longer clamped near in. The stage-3 well switch and gate
+       pull-up then see 5.71 V gate to source at ff, -40 C, no load, against 4.47 V on the present
+       schematic.
+     - Breaks the locked stress_gate row.
+     - Not built, for this reason among others.
+   * - 27
+     - At power-up the stage-2 start-up source and precharge source forward-bias by 1.10 and 1.09 V
+       (ff, -40 C), because their selectors sit in the dead zone and the precharge well has no rule.
+     - Breaks the no-forward-bias requirement at every start.
+     - Open, listed under forward_bias.
+   * - 28
+     - When EN rises after a stop under load, a3 runs 0.90 V above its transfer well (tt, 20 uA,
+       81 ns after the rise), because the selector barely conducts while a3 - VOUT is about one
+       threshold.
+     - Breaks the no-forward-bias requirement at every restart.
+     - Open, listed. No row runs a restart.
+   * - 29
+     - With EN held low while the supply ramps, 0.65 V stands across the stage-2 precharge well
+       junction at 1.5 us, because ga sits at ref and both well switches are off.
+     - Standing substrate injection while the pump is idle.
+     - Open, listed.
+
+The same review found the collapse on EN low sound with every part in place: after EN fell, no
+junction exceeded 0.26 V and no gate 3.86 V, and the output fell from 6.49 to 3.15 V in 2 us (tt, 20
+uA). Both phases rose together when EN rose, and pumping resumed. Only the parked-low phases and the
+transfer-well selectors are built. The design notes give what they do alone.
