@@ -17,8 +17,12 @@ xdrive_a3 q1 plate_a3 enable_a3 vdd_logic VSS pump_driver
 xdrive_b3 q2 plate_b3 enable_b3 vdd_logic VSS pump_driver
 
 * pump capacitors
+* stage 1 takes two 5 pF per path. Stage 2 precharges by sharing charge with the stage-1 node through
+* a switch whose drive is that node less VDD, so at sf -40 C one 5 pF droops the switch into cut-off.
 xcap_a1 a1 plate_a1 pump_cap
+xcap_a1_second a1 plate_a1 pump_cap
 xcap_b1 b1 plate_b1 pump_cap
+xcap_b1_second b1 plate_b1 pump_cap
 xcap_a2 a2 plate_a2 pump_cap
 xcap_b2 b2 plate_b2 pump_cap
 xcap_a3 a3 plate_a3 pump_cap_series
@@ -36,15 +40,15 @@ xtransfer3 a3 b3 VOUT pump_transfer
 
 * estimated wire loads
 * bottom plates: metal3 at 12.4 aF/um2 and 41 aF/um of edge, plus the driver feed
-cwire_plate_a1 plate_a1 VSS 50f
-cwire_plate_b1 plate_b1 VSS 50f
+cwire_plate_a1 plate_a1 VSS 85f
+cwire_plate_b1 plate_b1 VSS 85f
 cwire_plate_a2 plate_a2 VSS 50f
 cwire_plate_b2 plate_b2 VSS 50f
 cwire_plate_a3 plate_a3 VSS 85f
 cwire_plate_b3 plate_b3 VSS 85f
 * pump nodes: top-plate strap to the switches
-cwire_a1 a1 VSS 20f
-cwire_b1 b1 VSS 20f
+cwire_a1 a1 VSS 25f
+cwire_b1 b1 VSS 25f
 cwire_a2 a2 VSS 20f
 cwire_b2 b2 VSS 20f
 cwire_a3 a3 VSS 25f
