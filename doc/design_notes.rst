@@ -207,7 +207,98 @@ Pump fell short at the sf crossing
    stays open. At tt the 36 um switches and the balance capacitors moved supply power from 270 to
    305 uW and efficiency from 49.7 to 43.6 % (load testbench, tt, schematic, 1 ns step), inside the
    limits, though the spread of that figure with the simulator step is of the same size (Whole
-   pump, Supply power depends on the simulator step).
+   pump, Supply power depends on the simulator step). This was the first of three attempts at sf.
+
+Wider switches and a longer window hardly moved sf
+   The second attempt at sf began from the start-up itself. In a debug copy of the load testbench
+   (sf, schematic, 1 ns step, stopped at 4 us) stage 3 does not pump for the first 4 us, because
+   its gate drive n2 - n1 stays under about 1.1 V. Its start-up diode carries the 20 uA load and
+   the charge of the 20 pF from n2, so the output sits about 1.05 V under n2, and stage 2 must
+   carry all of it with a gate drive of n1 - VDD, 1.1 to 1.3 V. The output then rises only by what
+   stage 2 can deliver beyond the load. Wider switches and a faster enable NOR were tried in the
+   same debug copy:
+
+   ==================================================  ==============  ==============  =============
+   Change                                              Output at 4 us  Rise over 3 to  n2 - n1 at
+                                                       (V)             4 us (V)        4 us (V)
+   ==================================================  ==============  ==============  =============
+   none (36 um precharge, 16 um transfer switches)     2.58            0.38            0.71
+   48 um precharge switches                            2.79            0.43            0.91
+   24 um transfer switches                             2.98            0.47            1.04
+   32 um transfer switches                             2.90            0.46            0.99
+   48 um precharge and 24 um transfer switches         2.88            0.44            0.97
+   24 um transfer, enable NOR 0.84/3 and 2.7 um pfet   3.08            0.51            1.08
+   ==================================================  ==============  ==============  =============
+
+   The last row widens the plate-gated PMOS of the enable NOR and the enable's output PMOS, which
+   lengthened the stage-2 window from 13.8 to 14.6 ns. No change raised the rise by more than a
+   third, and the gain did not follow the size, which is the near-threshold sensitivity of this
+   start-up. The 48 um switch moved the stage-2 pump node only 7 % further per window (0.172
+   against 0.161 V) for 33 % more width.
+
+   The cause is the source of the stage-2 precharge switch. While stage 2 precharges, n1 is the
+   stage-1 pump node seen through its transfer switch, and that node's 5 pF gives up the charge
+   that the 5 pF stage-2 node takes. At 3.5 us the stage-1 node fell from 3.11 to 2.98 V while the
+   stage-2 node rose by 0.16 V, and most of that rise came in the first 4 ns of the window. The
+   drive n1 - VDD falls with the stage-1 node, and near threshold a wider switch or a longer
+   window only moves the point where the current stops by a few millivolts of drive. None of these
+   changes was kept, so the precharge gate budget and the top-plate parasitic are unchanged.
+
+Stage 1 at 10 pF a path mended sf
+   The third attempt gives each stage-1 path two of the 5 pF capacitors in parallel, so the
+   stage-1 node droops half as far while stage 2 precharges. The wire estimates of the stage-1
+   bottom plates and pump nodes were raised to those of stage 3 (85 and 25 fF), whose capacitors
+   have the same area. In the debug copy at 4 us the output reached 4.00 V, rising by 0.78 V over
+   the last microsecond, and stage 3 was already pumping. The load testbench gives these figures
+   (schematic, 1 ns step, 20 uA):
+
+   ==============================  ==========  ==========  ========  ===========  ==============
+   Corner                          Output (V)  Settling    Ripple    Supply (uW)  Efficiency (%)
+                                               (us)        (mV)
+   ==============================  ==========  ==========  ========  ===========  ==============
+   sf, 5 pF                        refused
+   sf, 10 pF                       5.89        6.19        11.2      297          39.7
+   sf at 125 C, 5 pF               5.87
+   sf at 125 C, 10 pF              5.94        2.66        9.2       269          44.1
+   tt, 5 pF                        6.66        2.38        11.3      309          43.1
+   tt, 10 pF                       6.74        1.81        10.4      321          42.0
+   tt at 1.62 V, -40 C, 5 pF       5.89
+   tt at 1.62 V, -40 C, 10 pF      5.98        3.54        10.7      288          41.5
+   tt at 1.62 V, 125 C, 5 pF       5.86
+   tt at 1.62 V, 125 C, 10 pF      5.94        2.24        10.2      322          36.8
+   slow, 5 pF                      5.84        6.89        10.7      257          45.5
+   slow, 10 pF                     5.93        4.74        10.8      265          44.7
+   slow at 125 C, 5 pF             5.88
+   slow at 125 C, 10 pF            5.93        2.63        9.7       239          49.6
+   ==============================  ==========  ==========  ========  ===========  ==============
+
+   The 5 pF rows come from the sign-off run on commit 65d333a, and the 10 pF rows from signoff sim
+   of the load testbench on commit a8a9cd7. Read on the ramp before the refusal, sf with 5 pF gave
+   5.57 V, 9.66 us and 39 mV. At tt supply power rose by 12 uW and efficiency fell by 1.1 points,
+   which is inside the spread of that figure with the simulator step (Whole pump, Supply power
+   depends on the simulator step). The stretch row at VDD 1.4 V is still refused at tt, with the
+   output rising by 0.14 V over its last microsecond.
+
+   The pump capacitors grow from 60 to 70 pF of MIM, and the stage-1 drivers now drive 10 pF. The
+   window rows of the driver testbench judge one 5 pF capacitor on a pump node held by 1 nF. A
+   copy of that testbench with two capacitors and 150 fF of bottom plate (schematic, no mismatch
+   samples) gives these figures:
+
+   ======  ===============  ==========  ===========  ===========
+   Corner  Plate fall (ns)  Opens (ns)  Closes (ns)  Window (ns)
+   ======  ===============  ==========  ===========  ===========
+   tt      10.07            2.85        3.80         7.41
+   slow    10.02            5.91        5.07         1.67
+   fast    10.84            1.88        3.39         8.63
+   sf      8.55             5.60        4.49         4.10
+   fs      9.71             5.14        4.18         4.19
+   ======  ===============  ==========  ===========  ===========
+
+   Both margins stay above 0 at every corner, but against the held node the plate falls in about
+   10 ns (10 to 90 %) and the window at slow shrinks to 1.7 ns. In the whole pump the pump node
+   floats while its plate falls, so the stage-1 plate falls within about 2 ns and rises in about
+   3 ns, and the stage-1 window at sf was 14.0 ns against 14.1 ns with 5 pF (debug copy, 4 us).
+   Wider output devices in the stage-1 drivers were not tried.
 
 Wider well switch to the input cost step at sf
    A 2 um well switch to the input lowered the stage-3 step at sf by 27 mV and raised the forward

@@ -13,7 +13,7 @@ every oxide within two stage steps. The pump capacitors are cap_mim_m3_1.
  CLK ──► pump_clockgen ──► q1, q2 (never low together; EN low parks both high)
                               │
                               ▼
-                   6 x pump_driver ──► plates ──► 5 pF pump capacitors
+                   6 x pump_driver ──► plates ──► pump capacitors, 10 pF a node in stage 1, 5 pF above
                               └──► enables e = NOR(q, plate)
                                             │
  VDD = n0 ─► stage 1 ─► n1 ─► stage 2 ─► n2 ─► stage 3 ─► VOUT ─► 20 pF + 20 uA (testbench)
@@ -34,32 +34,33 @@ under the 1.98 V corner of the supply range.
 ## Results
 
 Every figure below comes from the schematic (transistor netlists with junction areas and estimated
-wire loads, no extracted layout). The load figures come from the load runs of a `signoff run` made
-on commit 65d333a in a clean clone. Typical is tt, 1.8 V, 27 C. Slow is ss, 1.62 V, -40 C with low
-R and C. Fast is ff, 1.98 V, 125 C with high R and C. The crossings sf and fs are at 1.62 V, -40 C,
-with low R and C. The load is 20 uA into 20 pF. Nothing is extracted yet, so the extracted column
-that the specification asks for is empty for every row.
+wire loads, no extracted layout). The tt, slow and sf load figures come from `signoff sim` of the
+load testbench on commit a8a9cd7, which gave stage 1 its 10 pF a node, and the fast and fs figures
+and the mismatch ripple from the load runs of a `signoff run` made on commit 65d333a in a clean
+clone, before that change. Typical is tt, 1.8 V, 27 C. Slow is ss, 1.62 V, -40 C with low R and C.
+Fast is ff, 1.98 V, 125 C with high R and C. The crossings sf and fs are at 1.62 V, -40 C, with low
+R and C. The load is 20 uA into 20 pF. Nothing is extracted yet, so the extracted column that the
+specification asks for is empty for every row.
 
 | Figure | Limit | tt | slow | fast | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
-| Output voltage (V) | at least 4.6 | 6.66 | 5.84 | 7.37 | refused | 5.93 | missed at sf, open |
-| Output at VDD 1.62 V, -40 C / 125 C (V) | at least 4.6 | 5.89 / 5.86 | 5.84 / 5.88 | 6.05 / 5.99 | refused / 5.87 | 5.93 / 5.90 | missed at sf, open |
-| Settling to 90 % after clock start (us) | at most 10 | 2.38 | 6.89 | 1.56 | refused | 3.39 | missed at sf, open |
-| Ripple, peak to peak (mV) | at most 60 | 11.3 | 10.7 | 14.9 | refused | 14.3 | missed at sf, open |
+| Output voltage (V) | at least 4.6 | 6.74 | 5.93 | 7.37 | 5.89 | 5.93 | met |
+| Output at VDD 1.62 V, -40 C / 125 C (V) | at least 4.6 | 5.98 / 5.94 | 5.93 / 5.93 | 6.05 / 5.99 | 5.89 / 5.94 | 5.93 / 5.90 | met |
+| Settling to 90 % after clock start (us) | at most 10 | 1.81 | 4.74 | 1.56 | 6.19 | 3.39 | met |
+| Ripple, peak to peak (mV) | at most 60 | 10.4 | 10.8 | 14.9 | 11.2 | 14.3 | met |
 | Ripple with mismatch, 10 fixed seeds (mV) | at most 60 | 10.3 to 12.3 | | | | | met |
-| Supply power (uW) | at most 400, tt | 309 | 257 | 479 | | 241 | met |
-| Efficiency (%) | at least 35, tt | 43.1 | 45.5 | 30.8 | | 49.3 | met |
+| Supply power (uW) | at most 400, tt | 321 | 265 | 479 | 297 | 241 | met |
+| Efficiency (%) | at least 35, tt | 42.0 | 44.7 | 30.8 | 39.7 | 49.3 | met |
 | Model against transistors (mV) | at most 150 | | | | | | not built |
 
-At sf the load testbench refuses its figures, because the output still rises by 0.28 V over the
-last microsecond at 12 us. Read on that ramp before the refusal, the output was 5.57 V, settling
-9.66 us and ripple 39 mV (1 ns step), and with a 0.2 ns step the same deck reached only 2.89 V. The
-sf crossing is not mended, and the design notes give its analysis. Supply power and efficiency
+Before stage 1 had 10 pF a node, the load testbench refused its figures at sf, because the output
+still rose by 0.28 V over the last microsecond at 12 us. The design notes give the three attempts
+at that crossing. The fast and fs columns have not been rerun since. Supply power and efficiency
 are judged at tt only, and the other corners are given for reference. The simulated supply power
 depends on the simulator's step (about 290 uW at 1 and 0.1 ns against 325 to 405 uW at 0.05, 0.2
-and 0.5 ns in a debug copy of the testbench), so those two figures carry that uncertainty. Of the
-309 uW at tt, the clock generator and drivers drew 248 uW through their strap (supply_logic_uw)
-and the stages 62 uW (supply_pump_uw).
+and 0.5 ns in a debug copy of the testbench, before the stage-1 change), so those two figures carry
+that uncertainty. Of the 321 uW at tt, the clock generator and drivers drew 256 uW through their
+strap (supply_logic_uw) and the stages 65 uW (supply_pump_uw).
 
 The stress figures come from the same sign-off run, worst over the five corners, 0 and 20 uA and
 both temperature ends, except the row after EN falls, which runs at tt and 20 uA alone.
@@ -81,7 +82,8 @@ that mends it is not built. The largest core-device voltage, 3.20 V at fast, 125
 is not explained yet (a spike at the driver's starved delay node gave 2.97 V before the enable
 NOR change). The lowest supply at which the pump starts has not been measured at each
 corner. In this run the stretch row at VDD 1.4 V was refused at tt, because the output still rose by
-0.12 V over its last microsecond. It had given 4.68 V in an earlier sign-off run, before the
+0.12 V over its last microsecond, and with stage 1 at 10 pF it rose by 0.14 V (signoff sim,
+commit a8a9cd7). It had given 4.68 V in an earlier sign-off run, before the
 refusal was added. When EN falls, both phases park high and the 20 uA load discharges the
 20 pF at about 1 V/us, while the stage-3 pump nodes stay up, which is the forward bias after EN
 falls in the table above.
