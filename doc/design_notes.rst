@@ -270,14 +270,28 @@ Stage 1 at 10 pF a path mended sf
    slow, 10 pF                     5.93        4.74        10.8      265          44.7
    slow at 125 C, 5 pF             5.88
    slow at 125 C, 10 pF            5.93        2.63        9.7       239          49.6
+   fs, 5 pF                        5.93        3.39        14.3      241          49.3
+   fs, 10 pF                       6.01        2.48        12.2      246          48.8
+   fs at 125 C, 5 pF               5.90
+   fs at 125 C, 10 pF              5.96        1.93        14.0      266          44.9
+   fast, 5 pF                      7.37        1.56        14.9      479          30.8
+   fast, 10 pF                     7.46        1.23        16.2      490          30.5
    ==============================  ==========  ==========  ========  ===========  ==============
 
    The 5 pF rows come from the sign-off run on commit 65d333a, and the 10 pF rows from signoff sim
-   of the load testbench on commit a8a9cd7. Read on the ramp before the refusal, sf with 5 pF gave
-   5.57 V, 9.66 us and 39 mV. At tt supply power rose by 12 uW and efficiency fell by 1.1 points,
+   of the load testbench on commit a8a9cd7, except fast with 10 pF, which is the debug copy run to
+   12 us at the corner alone (1 ns step) and read over the same microsecond as the testbench, with
+   the output power taken as the output voltage times 20 uA. Read on the ramp before the refusal,
+   sf with 5 pF gave 5.57 V, 9.66 us and 39 mV. At tt supply power rose by 12 uW and efficiency fell by 1.1 points,
    which is inside the spread of that figure with the simulator step (Whole pump, Supply power
    depends on the simulator step). The stretch row at VDD 1.4 V is still refused at tt, with the
    output rising by 0.14 V over its last microsecond.
+
+   The start-up at sf still depends on the simulator step. With a 0.2 ns maximum step the debug
+   copy (sf, schematic, 12 us) gave 5.86 V over 11 to 12 us, 8.31 us of settling and 11.6 mV of
+   ripple, with the output still rising by 30 mV over the last microsecond, where the 5 pF pump
+   reached only 2.89 V at that step. The margin on settling is 1.7 us there, against 3.8 us at the
+   testbench's 1 ns step.
 
    The pump capacitors grow from 60 to 70 pF of MIM, and the stage-1 drivers now drive 10 pF. The
    window rows of the driver testbench judge one 5 pF capacitor on a pump node held by 1 nF. A

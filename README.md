@@ -34,29 +34,30 @@ under the 1.98 V corner of the supply range.
 ## Results
 
 Every figure below comes from the schematic (transistor netlists with junction areas and estimated
-wire loads, no extracted layout). The tt, slow and sf load figures come from `signoff sim` of the
-load testbench on commit a8a9cd7, which gave stage 1 its 10 pF a node, and the fast and fs figures
-and the mismatch ripple from the load runs of a `signoff run` made on commit 65d333a in a clean
-clone, before that change. Typical is tt, 1.8 V, 27 C. Slow is ss, 1.62 V, -40 C with low R and C.
+wire loads, no extracted layout). The tt, slow, sf and fs load figures come from `signoff sim` of
+the load testbench on commit a8a9cd7, which gave stage 1 its 10 pF a node, and the fast figures and
+the mismatch ripple from the load runs of a `signoff run` made on commit 65d333a in a clean clone,
+before that change. Typical is tt, 1.8 V, 27 C. Slow is ss, 1.62 V, -40 C with low R and C.
 Fast is ff, 1.98 V, 125 C with high R and C. The crossings sf and fs are at 1.62 V, -40 C, with low
 R and C. The load is 20 uA into 20 pF. Nothing is extracted yet, so the extracted column that the
 specification asks for is empty for every row.
 
 | Figure | Limit | tt | slow | fast | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
-| Output voltage (V) | at least 4.6 | 6.74 | 5.93 | 7.37 | 5.89 | 5.93 | met |
-| Output at VDD 1.62 V, -40 C / 125 C (V) | at least 4.6 | 5.98 / 5.94 | 5.93 / 5.93 | 6.05 / 5.99 | 5.89 / 5.94 | 5.93 / 5.90 | met |
-| Settling to 90 % after clock start (us) | at most 10 | 1.81 | 4.74 | 1.56 | 6.19 | 3.39 | met |
-| Ripple, peak to peak (mV) | at most 60 | 10.4 | 10.8 | 14.9 | 11.2 | 14.3 | met |
+| Output voltage (V) | at least 4.6 | 6.74 | 5.93 | 7.37 | 5.89 | 6.01 | met |
+| Output at VDD 1.62 V, -40 C / 125 C (V) | at least 4.6 | 5.98 / 5.94 | 5.93 / 5.93 | 6.05 / 5.99 | 5.89 / 5.94 | 6.01 / 5.96 | met |
+| Settling to 90 % after clock start (us) | at most 10 | 1.81 | 4.74 | 1.56 | 6.19 | 2.48 | met |
+| Ripple, peak to peak (mV) | at most 60 | 10.4 | 10.8 | 14.9 | 11.2 | 12.2 | met |
 | Ripple with mismatch, 10 fixed seeds (mV) | at most 60 | 10.3 to 12.3 | | | | | met |
-| Supply power (uW) | at most 400, tt | 321 | 265 | 479 | 297 | 241 | met |
-| Efficiency (%) | at least 35, tt | 42.0 | 44.7 | 30.8 | 39.7 | 49.3 | met |
+| Supply power (uW) | at most 400, tt | 321 | 265 | 479 | 297 | 246 | met |
+| Efficiency (%) | at least 35, tt | 42.0 | 44.7 | 30.8 | 39.7 | 48.8 | met |
 | Model against transistors (mV) | at most 150 | | | | | | not built |
 
 Before stage 1 had 10 pF a node, the load testbench refused its figures at sf, because the output
 still rose by 0.28 V over the last microsecond at 12 us. The design notes give the three attempts
-at that crossing. The fast and fs columns have not been rerun since. Supply power and efficiency
-are judged at tt only, and the other corners are given for reference. The simulated supply power
+at that crossing. The fast column has not been rerun with the load testbench since, and a debug
+copy of it run at the fast corner alone gave 7.46 V, 1.23 us and 16.2 mV with 10 pF. Supply power
+and efficiency are judged at tt only, and the other corners are given for reference. The simulated supply power
 depends on the simulator's step (about 290 uW at 1 and 0.1 ns against 325 to 405 uW at 0.05, 0.2
 and 0.5 ns in a debug copy of the testbench, before the stage-1 change), so those two figures carry
 that uncertainty. Of the 321 uW at tt, the clock generator and drivers drew 256 uW through their
