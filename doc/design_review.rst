@@ -149,18 +149,23 @@ No requirement was eased.
      - At sf the stage steps at 20 uA were 1.38, 1.28 and 1.08 V, the output 5.00 V still rising at
        12 us, settling 9.86 us and ripple 64 mV. At 1.4 V the pump did not start.
      - Breaks ripple at sf and leaves settling without margin.
-     - Cause found: at sf the g5v0d10v5 PMOS is slower than at ss, which leaves the one-step gate
-       drive near threshold. Precharge switches widened to 36 um. The output rose from 5.00 to 5.57
-       V at 12 us, still on a ramp. Not mended, and listed open.
-     - Rows settling and ripple at sf. Stage testbench step_v at sf.
+     - At sf the g5v0d10v5 PMOS is slower than at ss, which leaves the one-step gate drive near
+       threshold. Stage 2 precharges by sharing charge with the stage-1 node, whose droop cuts its
+       own switch off. Stage 1 now takes two 5 pF capacitors a path, and sf gives 5.89 V, 6.19 us
+       and 11.2 mV (load testbench, schematic, 1 ns step). Wider precharge and transfer switches
+       and a longer window gained too little and were not kept.
+     - Rows function, vout_worst, settling and ripple at sf.
    * - 15
      - At power-up and after EN falls under load the order ref < in < out inverts. The stage-3
        latch forward-biases by 1.43 V at start-up (fast, -40 C, no load), a stage-3 transfer drain
        by 0.895 V into the output well after EN falls at 20 uA, and the start-up PMOS and precharge
        source once the chain collapses.
      - Breaks the no-forward-bias requirement at every start and stop.
-     - Not built yet. Listed open with the change it needs.
-     - Row stop_forward at every corner. Row forward_v of the stress testbench.
+     - Both phases park low while EN is low, so the chain empties back through its own switches,
+       and each transfer switch sits in a well at the higher of its nodes. After EN falls the worst
+       junction is 0.84 V at tt (the stage-3 start-up PMOS) and 0.40 V at ff, no load. The well
+       selectors of the latch and the p-wells failed review (findings 24 to 29). Listed open.
+     - Row stop_forward. Row forward_v of the stress testbench, once the selectors hold.
    * - 16
      - In steady state the clock generator's squaring node dips 0.60 V below ground every cycle, and
        VDD forward-biases the stage-1 switched well by 0.26 V at tt, 0.04 V from the budget before
