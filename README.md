@@ -34,65 +34,64 @@ under the 1.98 V corner of the supply range.
 ## Results
 
 Every figure below comes from the schematic (transistor netlists with junction areas and estimated
-wire loads, no extracted layout). The tt, slow, sf and fs load figures come from `signoff sim` of
-the load testbench on commit a8a9cd7, which gave stage 1 its 10 pF a node, and the fast figures and
-the mismatch ripple from the load runs of a `signoff run` made on commit 65d333a in a clean clone,
-before that change. Typical is tt, 1.8 V, 27 C. Slow is ss, 1.62 V, -40 C with low R and C.
+wire loads, no extracted layout), from the `signoff run` of CI made on commit e8c25b0 in a clean
+clone with an empty HOME. Typical is tt, 1.8 V, 27 C. Slow is ss, 1.62 V, -40 C with low R and C.
 Fast is ff, 1.98 V, 125 C with high R and C. The crossings sf and fs are at 1.62 V, -40 C, with low
 R and C. The load is 20 uA into 20 pF. Nothing is extracted yet, so the extracted column that the
 specification asks for is empty for every row.
 
 | Figure | Limit | tt | slow | fast | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
-| Output voltage (V) | at least 4.6 | 6.74 | 5.93 | 7.37 | 5.89 | 6.01 | met |
-| Output at VDD 1.62 V, -40 C / 125 C (V) | at least 4.6 | 5.98 / 5.94 | 5.93 / 5.93 | 6.05 / 5.99 | 5.89 / 5.94 | 6.01 / 5.96 | met |
-| Settling to 90 % after clock start (us) | at most 10 | 1.81 | 4.74 | 1.56 | 6.19 | 2.48 | met |
-| Ripple, peak to peak (mV) | at most 60 | 10.4 | 10.8 | 14.9 | 11.2 | 12.2 | met |
-| Ripple with mismatch, 10 fixed seeds (mV) | at most 60 | 10.3 to 12.3 | | | | | met |
-| Supply power (uW) | at most 400, tt | 321 | 265 | 479 | 297 | 246 | met |
-| Efficiency (%) | at least 35, tt | 42.0 | 44.7 | 30.8 | 39.7 | 48.8 | met |
+| Output voltage (V) | at least 4.6 | 6.78 | 5.92 | 7.45 | 5.89 | 6.01 | met |
+| Output at VDD 1.62 V, -40 C / 125 C (V) | at least 4.6 | 5.98 / 5.94 | 5.92 / 5.92 | 6.11 / 6.03 | 5.89 / 5.93 | 6.01 / 5.96 | met |
+| Settling to 90 % after clock start (us) | at most 10 | 1.83 | 4.71 | 1.26 | 5.96 | 2.44 | met |
+| Ripple, peak to peak (mV) | at most 60 | 10.6 | 11.8 | 21.1 | 10.7 | 13.2 | met |
+| Ripple with mismatch, 10 fixed seeds (mV) | at most 60 | 10.4 to 11.2 | | | | | met |
+| Supply power (uW) | at most 400, tt | 288 | 264 | 503 | 293 | 247 | met |
+| Efficiency (%) | at least 35, tt | 47.1 | 44.8 | 29.6 | 40.2 | 48.7 | met |
 | Model against transistors (mV) | at most 150 | | | | | | not built |
 
 Before stage 1 had 10 pF a node, the load testbench refused its figures at sf, because the output
 still rose by 0.28 V over the last microsecond at 12 us. The design notes give the three attempts
-at that crossing. The fast column has not been rerun with the load testbench since, and a debug
-copy of it run at the fast corner alone gave 7.46 V, 1.23 us and 16.2 mV with 10 pF. Supply power
-and efficiency are judged at tt only, and the other corners are given for reference. The simulated supply power
-depends on the simulator's step (about 290 uW at 1 and 0.1 ns against 325 to 405 uW at 0.05, 0.2
-and 0.5 ns in a debug copy of the testbench, before the stage-1 change), so those two figures carry
-that uncertainty. Of the 321 uW at tt, the clock generator and drivers drew 256 uW through their
-strap (supply_logic_uw) and the stages 65 uW (supply_pump_uw).
+at that crossing. Supply power and efficiency are judged at tt only, and the other corners are given
+for reference. The simulated supply power depends on the simulator's step and does not converge
+(306, 288 and 263 uW at maximum steps of 1, 0.2 and 0.1 ns in a debug copy of the testbench, design
+notes), so those two figures carry about 10 % of uncertainty. Of the 288 uW at tt, the clock
+generator and drivers drew 240 uW through their strap (supply_logic_uw) and the stages 48 uW
+(supply_pump_uw).
 
 The stress figures come from the same sign-off run, worst over the five corners, 0 and 20 uA and
 both temperature ends, except the row after EN falls, which runs at tt and 20 uA alone.
 
 | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Gate-source, gate-drain or gate-well voltage (V) | at most 5.5 | 4.58 | fast, -40 C, 20 uA | met |
-| Drain-source voltage (V) | at most 10.5 | 4.02 | fast, 125 C, no load | met |
-| Junction forward bias after EN falls at 8 us (V) | at most 0.3 | 0.94 | tt, 20 uA | missed, open |
+| Gate-source, gate-drain or gate-well voltage (V) | at most 5.5 | 4.67 | fast, -40 C, 20 uA | met |
+| Drain-source voltage (V) | at most 10.5 | 4.08 | fast, 125 C, no load | met |
+| Junction forward bias after EN falls at 8 us (V) | at most 0.3 | 0.84 | tt, 20 uA | missed, open |
 | Junction forward bias, whole run (V) | 0.3, no row yet | 1.39 | fast, -40 C, 20 uA | missed, open |
-| Junction forward bias in steady state (V) | 0.3, no row yet | 0.66 | fast, -40 C, 20 uA | missed, open |
-| Voltage across one MIM capacitor (V) | 5.0 kit model range | 3.94 | fast, -40 C, no load | inside |
-| Largest voltage on a core 01v8 device, core_v (V) | 1.95 kit model range | 3.20 | fast, 125 C, no load | recorded, no limit |
+| Junction forward bias in steady state (V) | 0.3, no row yet | 0.58 | fast, -40 C, 20 uA | missed, open |
+| Voltage across one MIM capacitor (V) | 5.0 kit model range | 3.95 | fast, -40 C, no load | inside |
+| Largest voltage on a core 01v8 device, core_v (V) | 1.95 kit model range | 2.80 | fast, 125 C, 20 uA | recorded, no limit |
 
 The locked stress rows run at every corner, at 0 and 20 uA and at both temperature ends, in the
 sign-off run. At start-up the stage-3 level-shifter latch forward-biases by up to 1.39 V (fast,
--40 C, no load), because the order ref < in < out that the wells rely on inverts, and the change
-that mends it is not built. The largest core-device voltage, 3.20 V at fast, 125 C, no load,
-is not explained yet (a spike at the driver's starved delay node gave 2.97 V before the enable
-NOR change). The lowest supply at which the pump starts has not been measured at each
-corner. In this run the stretch row at VDD 1.4 V was refused at tt, because the output still rose by
-0.12 V over its last microsecond, and with stage 1 at 10 pF it rose by 0.14 V (signoff sim,
-commit a8a9cd7). It had given 4.68 V in an earlier sign-off run, before the
-refusal was added. When EN falls, both phases park low. Every precharge window opens and
-both transfer switches of each stage conduct back from its output, so the stages empty towards
-VDD through their own switches. On the schematic with 20 uA the output falls from 6.70 V to 5.56 V
-within 100 ns and to 4.16 V within 1 us, and the load then empties it at about 1 V/us (tt,
-stress testbench with EN falling at 8 us). With no load it falls from 7.71 V to 5.04 V within
-1 us and then holds near 4.9 V (ff, 1.98 V, -40 C). Once the load has taken the output under n2,
-the stage-3 start-up PMOS forward-biases by 0.84 V at tt, which is the stop row's miss in the
-table above.
+-40 C, 20 uA), because the order ref < in < out that the wells rely on inverts, and the well
+selectors that would mend it failed their review (design review, findings 24 to 29). The core
+devices of the clock generator and drivers see up to 2.80 V (the source to body junction of a
+driver's starved delay device at fast, 125 C), against the kit's 1.95 V model range, and that
+spike is not explained yet. The lowest supply at which the pump starts has not been measured at
+each corner. The stretch row at VDD 1.4 V was refused at tt, because the output still rose by
+0.11 V over its last microsecond. It had given 4.68 V in an earlier sign-off run, before the
+refusal was added.
+
+When EN falls, both phases park low. Every precharge window opens and both transfer switches of
+each stage conduct back from its output, so the stages empty towards VDD through their own
+switches. With 20 uA the output falls from 6.77 V to 5.58 V within 100 ns and to 4.16 V within
+1 us, and the load then empties it at about 1 V/us, to 1.30 V 4 us after EN fell (stress run of the
+stop row in the same sign-off run). With no load it fell from 7.71 V to 5.04 V within 1 us and then
+held near 4.9 V (ff, 1.98 V, -40 C, `signoff sim` of the stress testbench before stage 1 took 10
+pF). Once the load has taken the output under n2, the stage-3 start-up PMOS forward-biases by
+0.84 V at tt, which is the stop row's miss in the table above.
 
 ### Block testbenches
 
@@ -153,11 +152,14 @@ loss. supply_pump_uw is the rest, drawn by stage 1's input, stage 2's gate-drive
 wells. The load testbench prints an error and no figure when the output still moves by more than
 1 % over its last microsecond.
 
-One load run at tt (12 us of the whole pump, every node from 0 V) took 128 s of wall time on one
-thread of an otherwise idle machine. The whole CI must stay under 200 CPU minutes and 30 minutes
-on 8 cores. The sign-off run on commit 65d333a took 46.5 minutes and 362 CPU minutes (user time)
-on 8 cores, with 26 load and 21 stress runs, so it is over both budgets, and this stands among the
-open items.
+One load run at tt (12 us of the whole pump, every node from 0 V) took 260 s of wall time on one
+thread of a lightly loaded machine (commit 7279702). The whole CI must stay under 200 CPU minutes
+and 30 minutes on 8 cores. The CI run on commit e8c25b0 took 41.7 minutes and 326 CPU minutes
+(user time) on 8 cores, with 26 load and 21 stress runs, so it is over both budgets, and this stands
+among the open items. Three quarters of a whole-pump run goes into evaluating the devices, most of
+which sit in the six drivers.
+
+`make crossings` and `make offsets` are not part of CI.
 
 ## Contents
 
