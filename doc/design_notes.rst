@@ -587,7 +587,9 @@ Pump nodes stayed up after EN fell
    the stop row can hold. These three runs are the stop row's attempts 2 and 3 and a partial one.
 
    After EN falls the output drops quickly while the stages empty back, then the load alone
-   discharges it (stress testbench, schematic, phases parked low, transfer wells on selectors):
+   discharges it (stress testbench, schematic, phases parked low, transfer wells on selectors, stage 1
+   still at 5 pF a node; the CI run on commit e8c25b0 with 10 pF gave 6.77, 5.58, 4.16, 3.17 and
+   1.30 V at tt):
 
    ============================  =======  ========  ========  ======  ======
    Case                          EN low   +100 ns   +1 us     +2 us   +4 us
