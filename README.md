@@ -104,7 +104,7 @@ the schematic, made after the changes they describe (stage 3 at a fixed input wi
 |---|---|---|---|
 | clockgen | both-high gap at q1 and q2 (ns) | 1.53 / 1.49 | 0.5 to 4 |
 | clockgen | largest junction forward bias, steady (V) | 0.16 | at most 0.3 |
-| clockgen | lowest phase while EN is low (V) | 1.80 | VDD |
+| clockgen | highest phase while EN is low (V) | 0.00 | VSS |
 | driver | plate edge, rise / fall, 10 to 90 % (ns) | 4.10 / 5.08 | |
 | driver | window opens after the plate reaches 10 % (ns) | 3.39 | above 0 |
 | driver | window closes before the plate leaves 10 % (ns) | 3.46 | above 0 |
