@@ -598,6 +598,25 @@ Pump nodes stayed up after EN fell
    ff, 1.98 V, -40 C, 0 uA (V)   7.71     5.97      5.04      4.93    4.85
    ============================  =======  ========  ========  ======  ======
 
+Lowest supply at which the pump starts
+   The load testbench was run at 1.3, 1.4 and 1.5 V at each corner, with 20 uA and each corner's own
+   temperature and passives (schematic, commit e8c25b0). The output over 11 to 12 us was:
+
+   ======  ===========  ===========  ===========
+   Corner  1.3 V (V)    1.4 V (V)    1.5 V (V)
+   ======  ===========  ===========  ===========
+   tt      0.05         4.16         5.44
+   slow    0.00         0.00         3.58
+   fast    4.27         4.99         5.48
+   sf      0.00         0.03         2.50
+   fs      0.00         0.05         5.05
+   ======  ===========  ===========  ===========
+
+   Below the start the output stays near ground, because the start-up diodes lose one threshold a
+   stage and the 20 uA sink holds the output down. At the lowest supply that starts, the output was
+   still rising at tt, slow and sf at 12 us, so those figures are not settled values. Lower supplies
+   at fast were not run.
+
 Series-pair middles have no DC path
    The middles of the stage-3 capacitor pairs and of the level-shifter coupling pairs touch only
    MIM capacitors, so on silicon their level is set by process charging and leakage, not by the
