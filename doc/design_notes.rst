@@ -559,6 +559,35 @@ Output read on a ramp at sf
    error and no figure when they differ by more than 1 % of the output. Settling is still measured
    from clock start.
 
+Whole-pump runs went on long after settling
+   Every load and stress run simulated 12 us, long enough for sf, although tt and fast settle in
+   under 2 us. The 47 whole-pump runs of a sign-off took 326 CPU minutes and 41.7 minutes on 8 cores
+   (CI run on commit e8c25b0), over the 200 CPU minutes and 30 minutes that CI may take. The load
+   and stress testbenches now pause every half microsecond from 3 us and end the run once the output
+   averaged over the last clock period differs from its average over the first period of the last
+   microsecond by at most 0.2 %. A run that never settles goes on to 12 us, where the load
+   testbench's 1 % refusal still applies. A run with EN falling inside it always goes to 12 us.
+
+   For an output that settles exponentially with a time constant of 1 to 3 us, the 0.2 % stop leaves
+   at most 0.3 to 0.7 % of the output still to come, 20 to 45 mV here. The same corners gave
+   (load testbench, 20 uA, schematic, first the 12 us runs of the CI run on commit e8c25b0, then
+   the settled stop on the same circuit):
+
+   ======  ========  ============  ==============  =============  ===========
+   Corner  Run (us)  Output (V)    Settling (us)   Ripple (mV)    Supply (uW)
+   ======  ========  ============  ==============  =============  ===========
+   tt      4.5       6.78 / 6.77   1.83 / 1.83     10.6 / 11.0    288 / 290
+   slow    8.0       5.92 / 5.91   4.71 / 4.69     11.8 / 11.5    264 / 270
+   fast    4.0       7.45 / 7.45   1.26 / 1.26     21.1 / 21.6    503 / 506
+   sf      9.5       5.89 / 5.88   5.96 / 5.94     10.7 / 11.4    293 / 297
+   fs      5.5       6.01 / 6.00   2.44 / 2.44     13.2 / 12.4    247 / 249
+   ======  ========  ============  ==============  =============  ===========
+
+   At 1.62 V the tt runs ended at 6.5 us (-40 C) and 5.5 us (125 C). The stress testbench at fast,
+   -40 C ended at 3.5 us with no load and at 4.0 us with 20 uA. There it gave 4.67 V of gate stress,
+   1.39 V of forward bias and 0.58 V in steady state at 20 uA, and 3.94 V across a MIM with no load,
+   within 12 mV of the worst figures of the 12 us runs, which came from the same two cases.
+
 No current to read at the top cell's supply pin
    The clock generator, drivers and stages shared the one VDD pin of the top cell, and ngspice
    reports no current at a node inside a subcircuit, so the supply power could not be split. The

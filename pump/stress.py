@@ -16,6 +16,7 @@ from pump import netlist, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tb" / "pump_bench.sp"
+SETTLE = ROOT / "tb" / "settle.sp"
 TOP = ROOT / "circuit" / "decant_pump.sp"
 STEADY_S = 1e-6
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -172,7 +173,7 @@ def main():
     watched = pairs(devices)
     if not any(figure == "core" for figure, *_ in watched):
         raise netlist.NetlistError("the netlist has no core device for the figure core_v")
-    saved = sorted({node for _, _, _, plus, minus in watched for node in (plus, minus)} - {"0"})
+    saved = sorted({node for _, _, _, plus, minus in watched for node in (plus, minus)} - {"0"} | {"vout"})
 
     # start every floating middle node off its divided value, as process charging could leave it
     offset = os.environ.get("SIGNOFF_MIDDLE_OFFSET")
@@ -189,7 +190,10 @@ def main():
         ".save " + " ".join(f"v({node})" for node in saved),
         ".control",
         "set filetype=binary",
-        "run",
+        ".endc",
+        # a run with EN falling goes to the stop; any other ends once the output has settled
+        ".control\nrun\n.endc" if stop_s is not None else f".include {SETTLE}",
+        ".control",
         "write stress.raw",
         ".endc",
     ])
@@ -198,6 +202,7 @@ def main():
     found = worst(watched, waves, waves["time"], stop_s=stop_s)
 
     print(f"devices = {len(devices)}")
+    print(f"# run ends at {waves['time'][-1] * 1e6:.2f} us")
     if starts:
         print(f"# {len(starts)} middle nodes start at {spice_number(offset):g} V")
     for figure in ("gate", "drain", "forward", "forward_steady", "forward_stop", "mim", "core"):

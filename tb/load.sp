@@ -12,13 +12,16 @@ csupply_meter supply_charge 0 1
 
 .save v(vout) v(vdd) i(vsense) v(supply_charge) @r.xdut.rstrap_logic[i]
 
-.control
-run
+.include settle.sp
 
+.control
 * refuse a final value read on a ramp
-meas tran start_v avg v(vout) from=11u to=11.05u
-meas tran end_v avg v(vout) from=11.95u to=12u
-meas tran final_v avg v(vout) from=11u to=12u
+let early_s = end_s - 1e-6
+let early_end_s = end_s - 0.95e-6
+let late_s = end_s - 0.05e-6
+meas tran start_v avg v(vout) from=$&early_s to=$&early_end_s
+meas tran end_v avg v(vout) from=$&late_s to=$&end_s
+meas tran final_v avg v(vout) from=$&early_s to=$&end_s
 let drift_v = abs(end_v - start_v)
 let drift_limit_v = 0.01*final_v
 if drift_v > drift_limit_v
@@ -32,23 +35,26 @@ else
   let settle_us = settle_s*1e6
   print settle_us
 
-  meas tran ripple_v pp v(vout) from=11.8u to=12u
+  let ripple_from_s = end_s - 0.2e-6
+  meas tran ripple_v pp v(vout) from=$&ripple_from_s to=$&end_s
   let ripple_mv = ripple_v*1e3
   print ripple_mv
 
   * the last time point can fall a hair short of the stop, so the charge is read one period early
-  meas tran charge_start find v(supply_charge) at=10.95u
-  meas tran charge_end find v(supply_charge) at=11.95u
-  meas tran supply_v avg v(vdd) from=11u to=12u
+  let charge_from_s = end_s - 1.05e-6
+  let charge_to_s = end_s - 0.05e-6
+  meas tran charge_start find v(supply_charge) at=$&charge_from_s
+  meas tran charge_end find v(supply_charge) at=$&charge_to_s
+  meas tran supply_v avg v(vdd) from=$&early_s to=$&end_s
   let supply_uw = -supply_v*(charge_end - charge_start)/1e-6*1e6
   let logic_w = v(vdd)*@r.xdut.rstrap_logic[i]
-  meas tran logic_avg avg logic_w from=11u to=12u
+  meas tran logic_avg avg logic_w from=$&early_s to=$&end_s
   let supply_logic_uw = logic_avg*1e6
   let supply_pump_uw = supply_uw - supply_logic_uw
   print supply_uw supply_logic_uw supply_pump_uw
 
   let output_w = v(vout)*i(vsense)
-  meas tran output_avg avg output_w from=11u to=12u
+  meas tran output_avg avg output_w from=$&early_s to=$&end_s
   let output_uw = output_avg*1e6
   let efficiency_pct = 100*output_uw/supply_uw
   print output_uw efficiency_pct
