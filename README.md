@@ -151,8 +151,10 @@ The load testbench also prints the split of supply power. supply_logic_uw is the
 through the 1 ohm supply strap of the clock generator and the six drivers, so it includes the
 charge they move through the pump capacitors' bottom plates, their own switching and the strap's
 loss. supply_pump_uw is the rest, drawn by stage 1's input, stage 2's gate-drive reference and the
-wells. The load testbench prints an error and no figure when the output still moves by more than
-1 % over its last microsecond.
+wells. The load and stress testbenches end a run once the output has moved by no more than 0.2 %
+over its last microsecond, checked every half microsecond from 3 us, and at 12 us at the latest.
+The load testbench prints an error and no figure when the output still moves by more than 1 % over
+its last microsecond.
 
 One load run at tt (12 us of the whole pump, every node from 0 V) took 260 s of wall time on one
 thread of a lightly loaded machine (commit 7279702). The whole CI must stay under 200 CPU minutes
