@@ -122,6 +122,18 @@ Core devices see more than the kit's 1.95 V
    of plate b2 and its limiter, which rose to about 1.84 V every cycle and once, at 5.58 us, to
    2.97 V for a few nanoseconds. That spike is not explained yet.
 
+   Two causes were later found at that node, each in a debug copy of the stress deck (fast, 125 C,
+   20 uA, 0.6 us, schematic, commit 856606a). In steady state the spike is the ringing of the
+   trapezoidal integration over one 1 ns step: at the first q rise the node read 0.65, 2.61 and
+   1.02 V on three points in a row, while Gear at 1 ns and both methods at 0.05 ns gave 1.06 V at
+   most. At power-up the node rises to 2.5 to 2.65 V in every setting, while VDD ramps through
+   0.78 V at 4 ns. One 0.42/5 nfet_01v8 alone, gate ramped in 10 ns and drain left on the junction
+   of a second device, gives 2.57 V the same way, with or without an operating point first. The
+   likely reading is that the quasi-static model draws the forming channel's charge from each
+   terminal in a fixed share, and the stack node has only junction capacitance to give it. A 5 um
+   channel does not form within a few nanoseconds on silicon, so the figure is more likely a limit
+   of the model than of the circuit. It is stated with the core_v figure and not mended.
+
 Stage and transfer pair
 -----------------------
 

@@ -78,8 +78,10 @@ sign-off run. At start-up the stage-3 level-shifter latch forward-biases by up t
 -40 C, 20 uA), because the order ref < in < out that the wells rely on inverts, and the well
 selectors that would mend it failed their review (design review, findings 24 to 29). The core
 devices of the clock generator and drivers see up to 2.80 V (the source to body junction of a
-driver's starved delay device at fast, 125 C), against the kit's 1.95 V model range, and that
-spike is not explained yet. The lowest supply at which the pump starts, that is, lifts the output above its supply within 12 us
+driver's starved delay device at fast, 125 C), against the kit's 1.95 V model range. In steady
+state that spike is ringing of the trapezoidal integration over one step, and at power-up the same
+node of every driver rises to about 2.6 V while VDD passes 0.8 V, in every integration setting and
+with one long nfet_01v8 alone, which points at the model (design notes). The lowest supply at which the pump starts, that is, lifts the output above its supply within 12 us
 at 20 uA, is 1.4 V at tt, 1.5 V at slow, sf and fs, and 1.3 V or less at fast (load testbench at
 1.3, 1.4 and 1.5 V, each corner at its own temperature and passives, schematic, commit e8c25b0). At
 one step less the output stays under 0.06 V. The stretch row at VDD 1.4 V was refused at tt, because the output still rose by
