@@ -2,14 +2,18 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 CROSSINGS := fast_low_supply,sf_hot,fs_hot,slow_high_rc,fast_low_rc
 
-.PHONY: load test unit signoff tables blocks offsets crossings clean
+.PHONY: load test unit signoff layout tables blocks offsets crossings clean
 
 # the main job: the whole pump at one corner, without the mismatch samples
 load:
 	signoff sim signoff/pump.toml load --corner $(CORNER) --samples 0
 
 # the project's tests: unit tests, then every configuration signed off whole
-test: unit signoff
+# the pump core's drawing is built from its script first, since no GDS is committed
+test: unit layout signoff
+
+layout:
+	python3 layout/pump_core.py build/gds/pump_core.gds
 
 unit:
 	python3 -m pytest -q tests
