@@ -51,19 +51,4 @@ xsense_n_b ebpb ebp ref ref sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 
 * time step of a whole-pump start-up collapsed to picoseconds
 xstart out out in out sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* well junctions, estimated areas
-xwell_a vss wa sky130_fd_pr__model__parasitic__diode_pd2nw area=100 perim=40
-xwell_b vss wb sky130_fd_pr__model__parasitic__diode_pd2nw area=100 perim=40
-xwell_input vss in sky130_fd_pr__model__parasitic__diode_pd2nw area=40 perim=26
-xwell_start vss out sky130_fd_pr__model__parasitic__diode_pd2nw area=24 perim=20
-xpwell ref ref sky130_fd_pr__model__parasitic__diode_pw2dn area=60 perim=32
-xdeep vss ref sky130_fd_pr__model__parasitic__diode_ps2dn area=100 perim=40
-
-* estimated wire loads
-* bottom plate of the upper coupling capacitor
-cmid_a ea_mid vss 4f
-cmid_b eb_mid vss 4f
-* bottom plate of the balance capacitor
-cbalance_a wa vss 1f
-cbalance_b wb vss 1f
 .ends pump_stage

@@ -13,6 +13,4 @@ xwell_a_out wella a out wella sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=
 xwell_a_node wella out a wella sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwell_b_out wellb b out wellb sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwell_b_node wellb out b wellb sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwell_a vss wella sky130_fd_pr__model__parasitic__diode_pd2nw area=30 perim=22
-xwell_b vss wellb sky130_fd_pr__model__parasitic__diode_pd2nw area=30 perim=22
 .ends pump_transfer
