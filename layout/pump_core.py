@@ -18,10 +18,13 @@ CONTACT = 0.17
 PITCH = 0.4
 COLUMN = 0.29  # metal1 over a contact column
 TRACK = 0.4
-TRACK_PITCH = 0.8
+TRACK_PITCH = 1.2
 GLOBAL = ["VSS", "VDD", "n1", "n2", "VOUT"]
 # tracks of path a from the centre outwards, mirrored for path b
-LOCAL = ["own", "gate", "well", "ep", "epb", "enable", "transfer_well"]
+# The level-shifter latch is weak, so its nodes take the tracks next to the devices, where their columns
+# are shortest, with a track at ref between them. With them at the centre of the bank, side by side, or
+# apart by a moving track, their wiring kept the latch from flipping at slow.
+LOCAL = ["transfer_well", "gate", "well", "own", "enable", "ep", "shield", "epb"]
 ROW_GAP = 2.0
 
 
@@ -85,6 +88,13 @@ class Router:
     def touch(self, net, x):
         y, x0, x1 = self.tracks[net]
         self.tracks[net] = (y, min(x0, x - 1), max(x1, x + 1))
+
+    def via(self, net, x):
+        """a via from a column that crosses the track of net, joining the two"""
+        y_track = self.tracks[net][0] * self.drawing.flip
+        self.drawing.rect(VIA1, x - 0.075, y_track - 0.075, x + 0.075, y_track + 0.075)
+        if self.drawing.enabled:
+            self.touch(net, x)
 
     def drop(self, net, x, y_from, width, layer):
         """a metal3 or metal4 strap from a capacitor plate down to its net's track, with its via stack"""
@@ -210,7 +220,7 @@ def stage_nets(stage, path):
         "own": f"{path}{stage}", "other": f"{other}{stage}", "gate": f"g{path}{stage}", "well": f"w{path}{stage}",
         "ep": f"e{path}p{stage}", "epb": f"e{path}pb{stage}", "enable": f"enable_{path}{stage}",
         "mid": f"e{path}_mid{stage}", "transfer_well": f"well{path}{stage}", "plate": f"plate_{path}{stage}",
-        "middle": f"middle_{path}{stage}",
+        "middle": f"middle_{path}{stage}", "shield": f"shield_{path}{stage}",
     }
 
 
@@ -244,7 +254,7 @@ def draw_row(drawing, router, x_start, top, stage, path):
             cursor = right + ROW_GAP
         cursor -= ROW_GAP
         following = wells[position + 1][0] if position + 1 < len(wells) else None
-        gap = 5.5 if following == "deep" else 2.5
+        gap = 4.6 if following == "deep" else 2.5
         if well_kind == "nwell":
             drawing.rect(NWELL, x, body_low - 0.5, cursor + 0.5, top + 0.5)
             x = cursor + 0.5 + gap
@@ -258,6 +268,7 @@ def draw_row(drawing, router, x_start, top, stage, path):
             drawing.rect(NWELL, hole[0], ring[1], hole[2], hole[1])
             drawing.rect(NWELL, hole[0], hole[3], hole[2], ring[3])
             draw_tap(drawing, router, "ntap", hole[2] + 0.65, top, tap_height, nets["ref"])
+            router.via(nets["shield"], hole[2] + 0.95)
             body_low = ring[1]
             x = ring[2] + 5.5
         else:
@@ -292,14 +303,14 @@ def draw_stage(drawing, router, x_start, stage):
         for y in (mim_top - coupling + 1.0, mim_top - coupling / 2, mim_top - 1.0):
             for x in (high_x + coupling + 1.6, high_x + coupling + 2.4):
                 drawing.rect(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        router.drop(nets["ep"], high_x + coupling / 2, mim_top - 1.0, 1.2, MET4)
+        router.drop(nets["ep"], high_x + coupling / 2, mim_top - 1.0, 0.4, MET4)
         router.drop(nets["enable"], low_x + coupling / 2, mim_top, 1.2, MET3)
 
         # balance capacitor, eap over the switched well
         balance_x = low_x + coupling + 5.0
         draw_mim(drawing, balance_x, mim_top - 1.6, 1.6)
         router.drop(nets["well"], balance_x - 0.3, mim_top + 0.1, 0.4, MET3)
-        router.drop(nets["ep"], balance_x + 0.8, mim_top - 0.8, 0.6, MET4)
+        router.drop(nets["ep"], balance_x + 0.8, mim_top - 0.8, 0.4, MET4)
 
         # pump capacitors
         lane = x_start + 40.0
@@ -332,7 +343,8 @@ def draw_stage(drawing, router, x_start, stage):
     return right, lowest, plates
 
 
-ROW_TOP = -(2.4 + TRACK_PITCH * len(LOCAL) + 2.0 - TRACK_PITCH)
+BANK = (len(GLOBAL) + 1) / 2 * TRACK_PITCH
+ROW_TOP = -(BANK + TRACK_PITCH * (len(LOCAL) - 1) + 2.0)
 
 
 def main(out):
@@ -348,8 +360,13 @@ def main(out):
         for path, sign in (("a", -1), ("b", 1)):
             nets = stage_nets(stage, path)
             for index, role in enumerate(LOCAL):
-                router.add(nets[role], sign * (2.4 + index * TRACK_PITCH), x + 1, x + 2)
+                router.add(nets[role], sign * (BANK + index * TRACK_PITCH), x + 1, x + 2)
         right, low, stage_plates = draw_stage(drawing, router, x, stage)
+        for path in ("a", "b"):
+            nets = stage_nets(stage, path)
+            spans = [router.tracks[nets[role]] for role in ("ep", "epb", "shield")]
+            y = router.tracks[nets["shield"]][0]
+            router.tracks[nets["shield"]] = (y, min(span[1] for span in spans), max(span[2] for span in spans))
         lowest, x = min(lowest, low), right + 8.0
         plates += stage_plates
 
