@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 CROSSINGS := fast_low_supply,sf_hot,fs_hot,slow_high_rc,fast_low_rc
 
-.PHONY: load test unit signoff layout tables blocks offsets crossings clean
+.PHONY: load test unit signoff layout picture tables blocks offsets crossings clean
 
 # the main job: the whole pump at one corner, without the mismatch samples
 load:
@@ -14,6 +14,11 @@ test: unit layout signoff
 
 layout:
 	python3 layout/pump_core.py build/gds/pump_core.gds
+
+# picture of the drawn core for the design notes, through KLayout's Python module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+picture: layout
+	$(KLAYOUT_PYTHON) layout/picture.py build/gds/pump_core.gds doc/pump_core.png
 
 unit:
 	python3 -m pytest -q tests

@@ -778,3 +778,83 @@ ref. It is the inverted node order of the open well-selector work, not an effect
 crossings. The precharge gate charge reaches 52.4 fF at fast_low_rc, stage 1, over the 50 fF that
 the plan sets for supply power at typical. It is recorded here and judged at tt only, where it is
 47.0 fF.
+
+Pump core drawing
+-----------------
+
+The three stages, their pump capacitors and transfer pairs are drawn as one cell, pump_core, by
+layout/pump_core.py (gdstk). Every transistor is drawn by one function from a placement table
+(kind, W, L, fingers and the nets of its drain, gate and source), so a device can be added to a
+well without moving the rest. The devices of each path stand in one row, in wells from left to
+right: the switched well (precharge switch, well switches, gate pull-up), the level-shifter
+n-well at in, the isolated p-well at ref in its deep n-well (gate pull-down and level-shifter
+NMOS), the start-up well at out (path a only, path b keeps the space empty) and the transfer
+well. Path b is path a mirrored about the stage's centre line, except for the gate contact of
+its transfer switch, which is on the other side so that the two cross-coupled gate wires do not
+meet. Each contact column rises in metal 1 to its net's metal-2 track in the bank between the two
+rows. The global nets (VSS, VDD, n1, n2, VOUT) run at the centre of the bank across all three
+stages. The level-shifter and balance capacitors lie outside the rows, and the pump capacitors
+outside them, with their top plates strapped in metal 4 to the pump-node track and their bottom
+plates carried in metal 3 to the plate pins at the outer edges. The substrate is one net, VSS.
+
+The kit's well diodes and the estimated bottom-plate loads (cmid, cbalance) left the stage and
+transfer schematics, because the drawn wells and plates now carry them and LVS refuses elements
+with no drawn device. The block testbenches therefore simulate the stage without them.
+
+The figures below come from Magic's extraction of the drawn core (capacitance only) in one sign-off
+run of the pump core configuration, which also ran DRC, LVS and the core testbench. The capacitance of each pump node excludes its coupling
+to its own bottom plate (stage 3: the middle node of the series pair), which lies in parallel with
+the pump capacitor and is 431.4 fF in stage 1, 212.4 fF in stage 2 and 427.5 fF in stage 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Stage 1
+     - Stage 2
+     - Stage 3
+   * - pump node a / b, total (fF)
+     - 46.9 / 46.8
+     - 43.5 / 43.3
+     - 43.9 / 43.8
+   * - pump node a / b, to VSS (fF)
+     - 17.7 / 18.2
+     - 13.4 / 13.9
+     - 13.8 / 14.4
+   * - bottom plate a / b, to VSS (fF)
+     - 79.4 / 79.4
+     - 42.6 / 42.6
+     - 73.2 / 73.2
+
+The drawn core covers 83643 um2 (pump_core.area_um2 of the LVS check), with 103 devices and 23
+ports matched, zero errors in the kit's KLayout deck and in Magic, and 4953 fF of wiring
+capacitance. Stage 3's middle nodes carry 82.8 fF to VSS each.
+
+First layout broke the latch-up and deep n-well spacing rules
+   Magic reported the precharge switch more than 15 um from its well tap (LU.3), and the deep
+   n-well 2.9 um from the level-shifter n-well (nwell.7, 4.5 um). The switched well now takes its
+   tap straight after the precharge switch, and the deep n-well stands 5 um clear of its
+   neighbours.
+
+The core testbench ran every corner at 1.8 V
+   signoff adds the corner's supply parameter after the deck, and the first deck ended in .end,
+   so the deck's own vdd of 1.8 V held at every corner. The deck has no .end.
+
+Stage-1 level shifter does not flip at slow on the extraction
+   With the extracted core the output of the core testbench collapses to about 1 V at slow (ss,
+   1.62 V, -40 C), while the schematic reaches 5.70 V in the same testbench and the extraction
+   reaches 6.58 V at tt and 7.32 V at fast (core testbench, 4 us from stage nodes set under their
+   final levels, output averaged over the last 0.5 us, still rising at tt and fast). In stage 1 the edge of ea lifts eap by about 1.0 V
+   where the schematic gives 1.37 V, which stays under the trip point of the sense inverter, so
+   eapb never falls, the hold PMOS never restores eap and ga is not pulled to ref. The extracted
+   wiring adds about 30 fF to eap (11 fF of it to VSS, which in stage 1 includes the ref p-well
+   and its ring, and 9 fF to ea_mid, which helps) and 10 fF to eapb. Four drawings were tried:
+   latch tracks at the centre of the bank, at the edge beside the devices, at the edge with a ref
+   track between eap and eapb, and that with the latch devices and level-shifter capacitors moved
+   together, all with the same failure and within 1 fF of each other on eap. In debug copies of
+   the slow run, removing only the extracted capacitors of eap, eapb and ea_mid gave 5.25 V,
+   halving those of eap and eapb (ea_mid kept) gave 4.75 V and 0.7 of them 2.92 V, the schematic
+   with 10 fF added to eap and 6 fF to eapb still gave 5.45 V, and level-shifter coupling
+   capacitors of 12 um a side in the extracted netlist brought the core above 4.7 V. The stage needs more coupling capacitance or a
+   lighter latch, which is a change to the stage schematic, so the failure stands among the open
+   items and the load and stress rows stay on the schematic.

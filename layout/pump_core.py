@@ -87,7 +87,7 @@ class Router:
 
     def touch(self, net, x):
         y, x0, x1 = self.tracks[net]
-        self.tracks[net] = (y, min(x0, x - 1), max(x1, x + 1))
+        self.tracks[net] = (y, min(x0, x - 0.4), max(x1, x + 0.4))
 
     def via(self, net, x):
         """a via from a column that crosses the track of net, joining the two"""
@@ -190,14 +190,19 @@ def draw_mim(drawing, x0, y0, side):
 # placement
 
 def path_devices():
-    """the wells of one path of a stage, left to right, each with its devices as (kind, w, l, nf, d, g, s)"""
+    """the wells of one path of a stage, left to right, each with its devices as (kind, w, l, nf, d, g, s)
+
+    The devices on the level-shifter latch stand together where the switched well, the well at in and
+    the isolated p-well meet, with the level-shifter capacitors below them.
+    """
     wells = [
         ("nwell", "well", [("pfet", 36, 0.5, 4, "own", "gate", "in"),
                            ("tap",),
-                           ("pfet", 2, 0.5, 1, "well", "ep", "own"),
                            ("pfet", 1, 0.5, 1, "well", "gate", "in"),
+                           ("pfet", 2, 0.5, 1, "well", "ep", "own"),
                            ("pfet", 4, 0.5, 1, "gate", "ep", "own")]),
-        ("nwell", "in", [("pfet", 0.42, 1, 1, "ep", "epb", "in"),
+        ("nwell", "in", [("tap",),
+                         ("pfet", 0.42, 1, 1, "ep", "epb", "in"),
                          ("pfet", 1, 0.5, 1, "epb", "ep", "in")]),
         ("deep", "ref", [("nfet", 2, 0.5, 1, "gate", "ep", "ref"),
                          ("nfet", 0.42, 1, 1, "ep", "epb", "ref"),
@@ -227,11 +232,12 @@ def stage_nets(stage, path):
 def draw_row(drawing, router, x_start, top, stage, path):
     """one path's devices in their wells; returns the row's right edge and lowest point"""
     nets = stage_nets(stage, path)
-    x, lowest = x_start, top
+    x, lowest, lefts = x_start, top, {}
     wells = path_devices()
     for position, (well_kind, well_role, devices) in enumerate(wells):
         # path b has no start-up device, but keeps its place so the rows stay mirror images
         drawing.enabled = not (well_role == "out" and path == "b")
+        lefts[well_role] = x
         inner = x + {"nwell": 0.5, "deep": 0.4 + 1.5 + 0.8, "substrate": 0.0}[well_kind]
         cursor, body_low = inner, top
         tap_kind = "ptap" if well_kind in ("deep", "substrate") else "ntap"
@@ -275,7 +281,7 @@ def draw_row(drawing, router, x_start, top, stage, path):
             x = cursor + 2.0
         lowest = min(lowest, body_low)
     drawing.enabled = True
-    return x, lowest
+    return x, lowest, lefts
 
 
 def draw_stage(drawing, router, x_start, stage):
@@ -283,7 +289,7 @@ def draw_stage(drawing, router, x_start, stage):
     right, lowest = x_start, 0
     for path, flip in (("a", 1), ("b", -1)):
         drawing.flip = flip
-        right, low = draw_row(drawing, router, x_start, ROW_TOP, stage, path)
+        right, low, lefts = draw_row(drawing, router, x_start, ROW_TOP, stage, path)
         lowest = min(lowest, low)
     mim_top = lowest - 3.0
     coupling = 9.85
@@ -295,7 +301,9 @@ def draw_stage(drawing, router, x_start, stage):
         nets = stage_nets(stage, path)
 
         # level shifter pair: ea_mid joins the upper plate of the low one to the lower plate of the high one
-        high_x, low_x = x_start + 2.0, x_start + 2.0 + coupling + 5.0
+        # under the latch devices, so that eap stays short
+        high_x = lefts["in"] - 2.0
+        low_x = high_x + coupling + 5.0
         draw_mim(drawing, high_x, mim_top - coupling, coupling)
         draw_mim(drawing, low_x, mim_top - coupling, coupling)
         drawing.rect(MET3, high_x + coupling, mim_top - coupling - 0.5, high_x + coupling + 3.0, mim_top + 0.5)
@@ -313,7 +321,7 @@ def draw_stage(drawing, router, x_start, stage):
         router.drop(nets["ep"], balance_x + 0.8, mim_top - 0.8, 0.4, MET4)
 
         # pump capacitors
-        lane = x_start + 40.0
+        lane = x_start + 8.0
         if stage == 3:
             side = 70.56
             upper_x, lower_x = x_start + 2.0, x_start + 2.0 + side + 5.0

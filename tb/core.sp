@@ -66,5 +66,3 @@ else
   print vout_v
 end
 .endc
-
-.end

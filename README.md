@@ -37,8 +37,9 @@ Every figure below comes from the schematic (transistor netlists with junction a
 wire loads, no extracted layout), from the `signoff run` of CI made on commit e8c25b0 in a clean
 clone with an empty HOME. Typical is tt, 1.8 V, 27 C. Slow is ss, 1.62 V, -40 C with low R and C.
 Fast is ff, 1.98 V, 125 C with high R and C. The crossings sf and fs are at 1.62 V, -40 C, with low
-R and C. The load is 20 uA into 20 pF. Nothing is extracted yet, so the extracted column that the
-specification asks for is empty for every row.
+R and C. The load is 20 uA into 20 pF. The pump core is drawn, but its extraction fails the core
+testbench at slow (open items), so the load and stress rows still run on the schematic and the
+extracted column that the specification asks for is empty for every row.
 
 | Figure | Limit | tt | slow | fast | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
@@ -124,7 +125,7 @@ schematic, after the 36 um switches and the balance capacitors). With 10 mismatc
 
 ## Tools
 
-The project needs ngspice, the sky130A kit under `PDK_ROOT`, Python 3 with NumPy and pytest, and
+The project needs ngspice, the sky130A kit under `PDK_ROOT`, Python 3 with NumPy, pytest and gdstk (KLayout's Python module for the picture), and
 `signoff`, the sign-off command installed on the machine. `signoff run` judges every row of the
 specification at every corner and prints a verdict as its last line. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
@@ -133,8 +134,14 @@ off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`,
 
 ```
 make load     # the whole pump at the typical corner: vout_v, settle_us, ripple_mv, supply_uw, efficiency_pct
-make test     # unit tests, then signoff run on every configuration in signoff/
+make test     # unit tests, the pump core's GDS, then signoff run on every configuration in signoff/
 ```
+
+`make layout` draws the pump core (stages, pump capacitors and transfer pairs) into
+`build/gds/pump_core.gds` from `layout/pump_core.py`, and `make picture` remakes `doc/pump_core.png`
+from it. `signoff/pump_core.toml` judges the drawing (DRC, LVS, extraction) and runs the core
+testbench, the pump core alone with its plates and enables driven through the drivers' output
+resistance. The design notes describe the drawing and give its figures.
 
 `make load CORNER=slow` runs another corner. `make blocks` runs the short testbenches of the clock
 generator, a driver and a stage, and `make tables` remakes the sizing tables in `sizing/tables/`.
@@ -167,10 +174,11 @@ which sit in the six drivers.
 
 | Path | Contents |
 |---|---|
-| circuit/ | one subcircuit a block, and the top cell decant_pump.sp |
-| tb/ | ngspice testbenches: load, clockgen, driver, stage, and the benches they share (pump_bench for load and stress, clock_bench for clockgen and driver) |
+| circuit/ | one subcircuit a block, the pump core pump_core.sp, and the top cell decant_pump.sp |
+| tb/ | ngspice testbenches: load, clockgen, driver, stage, core, and the benches they share (pump_bench for load and stress, clock_bench for clockgen and driver) |
 | pump/ | the stress testbench, the netlist flattener and the ngspice runner |
 | sizing/ | scripts that make the gm/ID, switch and delay tables, and the tables they made |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | design review and design notes |
+| layout/ | the drawing script of the pump core and the script that makes its picture |
+| signoff/ | the sign-off configurations of the pump and of the drawn core, the locked limits and the list of open items |
+| doc/ | design review, design notes and the picture of the drawn core |
 | tests/ | unit tests of the measurement code, and their cases |
