@@ -848,10 +848,11 @@ Stage-1 level shifter does not flip at slow on the extraction
    where the schematic gives 1.37 V, which stays under the trip point of the sense inverter, so
    eapb never falls, the hold PMOS never restores eap and ga is not pulled to ref. The extracted
    wiring adds about 30 fF to eap (11 fF of it to VSS, which in stage 1 includes the ref p-well
-   and its ring, and 9 fF to ea_mid, which helps) and 10 fF to eapb. Four drawings were tried:
-   latch tracks at the centre of the bank, at the edge beside the devices, at the edge with a ref
-   track between eap and eapb, and that with the latch devices and level-shifter capacitors moved
-   together, all with the same failure and within 1 fF of each other on eap. In debug copies of
+   and its ring, and 9 fF to ea_mid, which helps) and 10 fF to eapb. Five drawings were tried:
+   latch tracks side by side at the centre of the bank, apart in the bank, side by side at the
+   edge beside the devices, at the edge with a ref track between eap and eapb, and that with the
+   latch devices and level-shifter capacitors moved together. All failed the same way, with 26 to
+   32 fF on eap. In debug copies of
    the slow run, removing only the extracted capacitors of eap, eapb and ea_mid gave 5.25 V,
    halving those of eap and eapb (ea_mid kept) gave 4.75 V and 0.7 of them 2.92 V, the schematic
    with 10 fF added to eap and 6 fF to eapb still gave 5.45 V, and level-shifter coupling
