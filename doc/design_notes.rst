@@ -830,6 +830,19 @@ The drawn core covers 83643 um2 (pump_core.area_um2 of the LVS check), with 103 
 ports matched, zero errors in the kit's KLayout deck and in Magic, and 4953 fF of wiring
 capacitance. Stage 3's middle nodes carry 82.8 fF to VSS each.
 
+The whole pump was run once at tt with the extracted core in place of the schematic one (load
+testbench, tt, 1.8 V, 27 C, a configuration made for that run alone with the layout key on
+pump_core, and the estimated loads on the pump nodes, n1, n2 and VOUT removed). The plate loads
+were kept whole, so the plates' metal inside the core is counted twice, about 80 fF a plate in
+stages 1 and 3. It gave 6.68 V, 1.93 us of settling, 9.2 mV of ripple, 361 uW of supply power
+(310 uW through the logic strap, 51 uW into the stages) and 37.0 % efficiency, against 6.78 V,
+1.83 us, 10.6 mV, 288 uW and 47.1 % on the schematic. The run took 410 s of CPU time on one
+thread, against about 260 s for the schematic. The rise of the logic share follows the plates'
+extracted coupling to their pump nodes (431 fF in stages 1 and 3, 212 fF in stage 2), which the
+drivers charge every cycle, and the double-counted plate metal. This run is not part of the
+sign-off, and the load and stress rows stay on the schematic until the slow failure below is
+mended.
+
 First layout broke the latch-up and deep n-well spacing rules
    Magic reported the precharge switch more than 15 um from its well tap (LU.3), and the deep
    n-well 2.9 um from the level-shifter n-well (nwell.7, 4.5 um). The switched well now takes its
