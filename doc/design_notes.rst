@@ -837,9 +837,9 @@ were kept whole, so the plates' metal inside the core is counted twice, about 80
 stages 1 and 3. It gave 6.68 V, 1.93 us of settling, 9.2 mV of ripple, 361 uW of supply power
 (310 uW through the logic strap, 51 uW into the stages) and 37.0 % efficiency, against 6.78 V,
 1.83 us, 10.6 mV, 288 uW and 47.1 % on the schematic. The run took 410 s of CPU time on one
-thread, against about 260 s for the schematic. The rise of the logic share follows the plates'
-extracted coupling to their pump nodes (431 fF in stages 1 and 3, 212 fF in stage 2), which the
-drivers charge every cycle, and the double-counted plate metal. This run is not part of the
+thread, against about 260 s for the schematic. The rise of the logic share is not analysed yet.
+The plates' extracted capacitance to VSS (390 fF over the six plates, about 25 uW at 1.8 V and 20
+MHz) explains only part of it. This run is not part of the
 sign-off, and the load and stress rows stay on the schematic until the slow failure below is
 mended.
 
