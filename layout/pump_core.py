@@ -10,7 +10,6 @@ LICON, NPC, NSDM, PSDM, HVI, HVNTM = (66, 44), (95, 20), (93, 44), (94, 20), (75
 LI, MCON, MET1, VIA1, MET2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
 VIA2, MET3, VIA3, MET4, CAPM = (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
 LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
-PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
 
 GRID = 0.005
 END = 0.29  # diffusion past the outer gates, as the schematic's junction areas assume
@@ -22,8 +21,7 @@ TRACK_PITCH = 1.2
 GLOBAL = ["VSS", "VDD", "n1", "n2", "VOUT"]
 # tracks of path a from the centre outwards, mirrored for path b
 # The level-shifter latch is weak, so its nodes take the tracks next to the devices, where their columns
-# are shortest, with a track at ref between them. With them at the centre of the bank, side by side, or
-# apart by a moving track, their wiring kept the latch from flipping at slow.
+# are shortest, with a track at ref between them. Its flip at slow is still short of margin (design notes).
 LOCAL = ["transfer_well", "gate", "well", "own", "enable", "ep", "shield", "epb"]
 ROW_GAP = 2.0
 
@@ -294,7 +292,6 @@ def draw_stage(drawing, router, x_start, stage):
     mim_top = lowest - 3.0
     coupling = 9.85
     cap_top = mim_top - coupling - 4.0
-    edge = cap_top - 2 * 70.56  # far below the tallest pump capacitor, trimmed in draw()
     plates = []
     for path, flip in (("a", 1), ("b", -1)):
         drawing.flip = flip
