@@ -37,8 +37,9 @@ Every figure below comes from the schematic (transistor netlists with junction a
 wire loads, no extracted layout), from the `signoff run` of CI made on commit e8c25b0 in a clean
 clone with an empty HOME. Typical is tt, 1.8 V, 27 C. Slow is ss, 1.62 V, -40 C with low R and C.
 Fast is ff, 1.98 V, 125 C with high R and C. The crossings sf and fs are at 1.62 V, -40 C, with low
-R and C. The load is 20 uA into 20 pF. Nothing is extracted yet, so the extracted column that the
-specification asks for is empty for every row.
+R and C. The load is 20 uA into 20 pF. The pump core is drawn, but its extraction fails the core
+testbench at slow (open items), so the load and stress rows still run on the schematic and the
+extracted column that the specification asks for is empty for every row.
 
 | Figure | Limit | tt | slow | fast | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
@@ -113,20 +114,22 @@ the schematic, made after the changes they describe (stage 3 at a fixed input wi
 | driver | window opens after the plate reaches 10 % (ns) | 3.39 | above 0 |
 | driver | window closes before the plate leaves 10 % (ns) | 3.46 | above 0 |
 | driver | driver power, own logic, 20 MHz (uW) | 7.32 | |
-| stage | step out - in (V) | 1.65 | |
+| stage | step out - in (V) | 1.66 | |
 | stage | reverse charge per cycle (% of forward) | 0.001 | at most 10 |
-| stage | largest junction forward bias, steady (V) | 0.14 | at most 0.3 |
+| stage | largest junction forward bias, steady (V) | 0.17 | at most 0.3 |
 | stage | precharge gate charge per path (fF) | 47.0 | at most 50 |
-| stage | top-plate parasitic per pump node (fF) | 106.7 | at most 120 |
+| stage | top-plate parasitic per pump node (fF) | 88.1 | at most 120 |
 
 The stage figures are the worst of the three stages at tt (stage testbench with `--at stage=1,2,3`,
-schematic, after the 36 um switches and the balance capacitors). With 10 mismatch samples at tt
+schematic, after the well diodes and bottom-plate loads left the stage and transfer schematics for
+the drawing, which took the top-plate parasitic from 106.7 to 88.1 fF and the steady forward bias
+from 0.14 to 0.17 V). With 10 mismatch samples at tt
 (CI run on commit e8c25b0) the gap lies between 1.31 and 1.66 ns, and the window margins between
 3.16 and 3.49 ns (open) and 3.36 and 3.59 ns (close).
 
 ## Tools
 
-The project needs ngspice, the sky130A kit under `PDK_ROOT`, Python 3 with NumPy and pytest, and
+The project needs ngspice, the sky130A kit under `PDK_ROOT`, Python 3 with NumPy, pytest and gdstk (KLayout's Python module for the picture), and
 `signoff`, the sign-off command installed on the machine. `signoff run` judges every row of the
 specification at every corner and prints a verdict as its last line. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
@@ -135,8 +138,14 @@ off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`,
 
 ```
 make load     # the whole pump at the typical corner: vout_v, settle_us, ripple_mv, supply_uw, efficiency_pct
-make test     # unit tests, then signoff run on every configuration in signoff/
+make test     # unit tests, the pump core's GDS, then signoff run on every configuration in signoff/
 ```
+
+`make layout` draws the pump core (stages, pump capacitors and transfer pairs) into
+`build/gds/pump_core.gds` from `layout/pump_core.py`, and `make picture` remakes `doc/pump_core.png`
+from it. `signoff/pump_core.toml` judges the drawing (DRC, LVS, extraction) and runs the core
+testbench, the pump core alone with its plates and enables driven through the drivers' output
+resistance. The design notes describe the drawing and give its figures.
 
 `make load CORNER=slow` runs another corner. `make blocks` runs the short testbenches of the clock
 generator, a driver and a stage, and `make tables` remakes the sizing tables in `sizing/tables/`.
@@ -171,10 +180,11 @@ which sit in the six drivers.
 
 | Path | Contents |
 |---|---|
-| circuit/ | one subcircuit a block, and the top cell decant_pump.sp |
-| tb/ | ngspice testbenches: load, clockgen, driver, stage, and the benches they share (pump_bench for load and stress, clock_bench for clockgen and driver) |
+| circuit/ | one subcircuit a block, the pump core pump_core.sp, and the top cell decant_pump.sp |
+| tb/ | ngspice testbenches: load, clockgen, driver, stage, core, and the benches they share (pump_bench for load and stress, clock_bench for clockgen and driver) |
 | pump/ | the stress testbench, the netlist flattener and the ngspice runner |
 | sizing/ | scripts that make the gm/ID, switch and delay tables, and the tables they made |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | design review and design notes |
+| layout/ | the drawing script of the pump core and the script that makes its picture |
+| signoff/ | the sign-off configurations of the pump and of the drawn core, the locked limits and the list of open items |
+| doc/ | design review, design notes and the picture of the drawn core |
 | tests/ | unit tests of the measurement code, and their cases |
