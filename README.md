@@ -129,8 +129,9 @@ from 0.14 to 0.17 V). With 10 mismatch samples at tt
 
 ## Tools
 
-The project needs ngspice, the sky130A kit under `PDK_ROOT`, Python 3 with NumPy, pytest and gdstk (KLayout's Python module for the picture), and
-`signoff`, the sign-off command installed on the machine. `signoff run` judges every row of the
+The project needs ngspice, the sky130A kit under `PDK_ROOT`, Python 3 with NumPy, pytest and
+gdstk, Magic, netgen and KLayout (with its Python module for the picture), and `signoff`, the
+sign-off command installed on the machine. `signoff run` judges every row of the
 specification at every corner and prints a verdict as its last line. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
 
