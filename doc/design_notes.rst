@@ -326,6 +326,14 @@ Stage 1 at 10 pF a path mended sf
    3 ns, and the stage-1 window at sf was 14.0 ns against 14.1 ns with 5 pF (debug copy, 4 us).
    Wider output devices in the stage-1 drivers were not tried.
 
+   That copy is now the driver_stage1 testbench, with 85 fF of bottom plate as the top cell
+   estimates for stage 1, and its two margins are rows at every corner (window_open_stage1 and
+   window_close_stage1). It gave 2.86, 5.91, 1.89, 5.60 and 5.14 ns of opening margin and 3.80,
+   5.07, 3.39, 4.49 and 4.18 ns of closing margin at tt, slow, fast, sf and fs, and a window of
+   1.70 ns at slow (signoff sim of the driver testbenches, schematic, no mismatch samples). It
+   measures only the window, because the fixed supply windows of the single-capacitor testbench
+   cut through the 10 ns plate edges at slow and sf.
+
 Wider well switch to the input cost step at sf
    A 2 um well switch to the input lowered the stage-3 step at sf by 27 mV and raised the forward
    bias from 0.273 to 0.283 V (stage testbench, sf, stage 3 at 1.30 V steps). It stays 1 um.

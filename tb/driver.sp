@@ -15,10 +15,7 @@ cbottom load 0 75f
 venable_load e enable_load 0
 cenable enable_load 0 150f
 
-.ic v(node)=0 v(node1b)=0 v(node1c)=0 v(node2a)=0 v(node2b)=0 v(node2c)=0
-.save v(q1) v(plate) v(e) i(vdriver) i(vplate) i(venable_load)
-.option reltol=1e-4
-.tran 0.05n 300n uic
+.include driver_window.sp
 
 * plate edges and delay from q1, at the cycle after 200 ns
 .meas tran plate_fall trig v(plate) val={0.9*vdd} td=200n fall=1 targ v(plate) val={0.1*vdd} td=200n fall=1
@@ -30,14 +27,6 @@ cenable enable_load 0 150f
 .meas tran delay_fall_ns param='delay_fall*1e9'
 .meas tran delay_rise_ns param='delay_rise*1e9'
 .meas tran delay_ns param='max(delay_fall_ns, delay_rise_ns)'
-
-* enable window against the plate-low interval
-.meas tran window_open trig v(plate) val={0.1*vdd} td=200n fall=1 targ v(e) val={vdd/2} td=200n rise=1
-.meas tran window_close trig v(e) val={vdd/2} td=200n fall=1 targ v(plate) val={0.1*vdd} td=200n rise=1
-.meas tran window trig v(e) val={vdd/2} td=200n rise=1 targ v(e) val={vdd/2} td=200n fall=1
-.meas tran window_open_ns param='window_open*1e9'
-.meas tran window_close_ns param='window_close*1e9'
-.meas tran window_ns param='window*1e9'
 
 * supply over two cycles, less the charge that the plate load and the enable load take on their rising
 * edges. Each window runs from the load at rest low to at rest high, as the find lines show.

@@ -102,6 +102,8 @@ pF). Once the load has taken the output under n2, the stage-3 start-up PMOS forw
 
 Each block has a short testbench. The clock generator's gap and the driver's window margins are
 rows of the project's configuration, at every corner and with 10 fixed-seed mismatch samples at tt.
+The driver_stage1 testbench loads the driver with the two pump capacitors of a stage-1 plate, and
+its window margins are rows at every corner without mismatch samples.
 The other figures have no row. These tt figures come from `signoff sim` runs of each testbench on
 the schematic, made after the changes they describe (stage 3 at a fixed input with 20 uA out).
 
@@ -114,6 +116,8 @@ the schematic, made after the changes they describe (stage 3 at a fixed input wi
 | driver | window opens after the plate reaches 10 % (ns) | 3.39 | above 0 |
 | driver | window closes before the plate leaves 10 % (ns) | 3.46 | above 0 |
 | driver | driver power, own logic, 20 MHz (uW) | 7.32 | |
+| driver_stage1 | window opens after the plate reaches 10 %, two capacitors (ns) | 2.86 | above 0 |
+| driver_stage1 | window closes before the plate leaves 10 %, two capacitors (ns) | 3.80 | above 0 |
 | stage | step out - in (V) | 1.66 | |
 | stage | reverse charge per cycle (% of forward) | 0.001 | at most 10 |
 | stage | largest junction forward bias, steady (V) | 0.17 | at most 0.3 |
