@@ -186,7 +186,7 @@ which sit in the six drivers.
 | Path | Contents |
 |---|---|
 | circuit/ | one subcircuit a block, the pump core pump_core.sp, and the top cell decant_pump.sp |
-| tb/ | ngspice testbenches: load, clockgen, driver, stage, core, and the benches they share (pump_bench for load and stress, clock_bench for clockgen and driver) |
+| tb/ | ngspice testbenches: load, clockgen, driver, driver_stage1, stage, core, and the parts they share (pump_bench and settle for load and stress, clock_bench for clockgen and the drivers, driver_window for the drivers) |
 | pump/ | the stress testbench, the netlist flattener and the ngspice runner |
 | sizing/ | scripts that make the gm/ID, switch and delay tables, and the tables they made |
 | layout/ | the drawing script of the pump core and the script that makes its picture |
