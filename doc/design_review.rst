@@ -143,7 +143,8 @@ No requirement was eased.
        so settling read optimistic, the output low and the ripple included the ramp.
      - Binding rows read on a ramp.
      - The load testbench prints an error and no figure while its output moves by more than 1 % over
-       the last microsecond.
+       the last microsecond. The load and stress runs end once the output moves by no more than
+       0.2 % over the last microsecond, at 12 us at the latest, which sf reaches at 9.5 us.
      - Rows function, settling and ripple at every corner.
    * - 14
      - At sf the stage steps at 20 uA were 1.38, 1.28 and 1.08 V, the output 5.00 V still rising at
@@ -153,8 +154,10 @@ No requirement was eased.
        threshold. Stage 2 precharges by sharing charge with the stage-1 node, whose droop cuts its
        own switch off. Stage 1 now takes two 5 pF capacitors a path, and sf gives 5.89 V, 6.19 us
        and 11.2 mV (load testbench, schematic, 1 ns step). Wider precharge and transfer switches
-       and a longer window gained too little and were not kept.
-     - Rows function, vout_worst, settling and ripple at sf.
+       and a longer window gained too little and were not kept. The stage-1 drivers now drive
+       10 pF, and a driver testbench with that plate holds both window margins at every corner.
+     - Rows function, vout_worst, settling and ripple at sf. Rows window_open_stage1 and
+       window_close_stage1.
    * - 15
      - At power-up and after EN falls under load the order ref < in < out inverts. The stage-3
        latch forward-biases by 1.43 V at start-up (fast, -40 C, no load), a stage-3 transfer drain
@@ -189,6 +192,9 @@ No requirement was eased.
        the supply reaches 1.98 V and the phases overshoot the rails.
      - Devices used past the range of their models.
      - The stress testbench prints core_v. The figure is stated in the README, and no limit is set.
+       Its 2.80 V at fast is ringing of the trapezoidal integration over one step in steady state
+       (1.06 V with Gear or a 0.05 ns step), and at power-up the driver's stack node under a 5 um
+       limiter reaches about 2.6 V in every setting, which one such nfet_01v8 alone also shows.
      - Stress testbench core_v, stated in the README.
    * - 19
      - The non-overlap gap and the nesting of the precharge window were only run without mismatch.
@@ -216,8 +222,9 @@ No requirement was eased.
    * - 22
      - A capacitor drawn smaller or with its plates swapped would pass a schematic-only flow.
      - A layout slip that no row sees.
-     - Not built yet.
-     - LVS of the pump core, once drawn.
+     - The planted fault capacitor_smaller draws the stage-2 pump capacitor of path b 40 um a side,
+       and LVS of the pump core fails on it.
+     - LVS of the pump core. Fault capacitor_smaller.
    * - 23
      - The path symmetry that sets the ripple is not judged on the extracted core.
      - A binding row judged on the wrong netlist.
