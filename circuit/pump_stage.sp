@@ -11,6 +11,10 @@ xprecharge_a a ga in wa sky130_fd_pr__pfet_g5v0d10v5 w=36 l=0.5 nf=4 ad=5.22 as=
 xwell_to_node_a wa eap a wa sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1/0.5: its drain overlap couples the fall of ga into the well, so it is kept small
 xwell_to_input_a wa ga in wa sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.13 pF, top plate on the well: the plate edge reaches a in 0.2 to 0.4 ns, faster than the well
+* switch can follow, so the well is carried along with its node. A larger one dragged the well
+* under the substrate at start-up and stalled the stage testbench.
+xfollow_a wa a sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * 6 fF: the rise of eap lifts the well by about what the fall of ga then takes off it
 xbalance_a eap wa sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 * 4/0.5: 9.1 kohm at |vgs| 1.42 V, ss -40 C (switch table)
@@ -22,6 +26,7 @@ xpull_down_a ga eap ref ref sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.
 xprecharge_b b gb in wb sky130_fd_pr__pfet_g5v0d10v5 w=36 l=0.5 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
 xwell_to_node_b wb ebp b wb sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwell_to_input_b wb gb in wb sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfollow_b wb b sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xbalance_b ebp wb sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xpull_up_b gb ebp b wb sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpull_down_b gb ebp ref ref sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -66,4 +71,7 @@ cmid_b eb_mid vss 4f
 * bottom plate of the balance capacitor
 cbalance_a wa vss 1f
 cbalance_b wb vss 1f
+* bottom plate of the follow capacitor, on the pump node
+cfollow_a a vss 3f
+cfollow_b b vss 3f
 .ends pump_stage
