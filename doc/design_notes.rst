@@ -162,7 +162,72 @@ Pump node ran ahead of its well at the plate rise
    In the same whole-pump runs the stage-1 pump node rose up to 0.44 V above its switched well on
    every rising plate edge (0.50 V with the 36 um switch), because the 2 um well switch to the node
    cannot follow an edge of about 1 V in 0.25 ns. The stage testbench drives its plates through 300
-   ohm with 3 ns edges and shows only 0.15 V. This is not mended.
+   ohm with 3 ns edges and shows only 0.15 V. The follow capacitor of the next note mends it.
+
+Switched well carried over the plate rise by a follow capacitor
+   In the stress testbench the forward bias in steady state was 0.58 V at fast, -40 C, 20 uA and
+   0.48 V at tt, -40 C, 20 uA. The junction is the drain of the precharge switch, the p+ pump
+   node in its own switched well, and the same bias stands on the sources of the well switch to
+   the node and of the gate pull-up. It peaks on every rising plate edge in all three stages. While
+   the plate rises the pump node floats, so the driver lifts it by a full step in 0.2 ns at fast
+   and 0.4 ns at tt. The well switch to the node is already on, because the window closed about
+   3 ns earlier, so the timing of ga and eap is not the cause. The 2 um switch cannot charge the
+   well's own capacitance at that rate. Most of that capacitance is the source junction of the
+   precharge switch, held at the input, the well to substrate junction and the balance capacitor,
+   held at eap, which do not move with the node. A copy of the stage testbench with 0.2 to 0.4 ns
+   plate edges came close to the whole pump, with 0.45 V at tt, -40 C and 0.62 V at fast, -40 C
+   (stage 1).
+
+   A 0.13 pF MIM capacitor from each switched well to its own pump node (8 um square, top plate on
+   the well) now carries the well along with the edge, and the well switch to the node only has to
+   finish the remainder. On the fall of the plate it pulls the well no further under the input
+   than the well switch to the node already did, and the balance capacitor is kept. Other fixes
+   were tried in the same copy of the stage testbench and not kept. A 4 um and an 8 um well switch
+   to the node gave 0.30 and 0.20 V at tt, -40 C, but the larger gate on eap let the fall of the
+   pump node kick eap 0.29 V under its reference. Without the balance capacitor the follow
+   capacitor left the in-to-well bias of stage 2 at 0.28 V against 0.22 V with it (stress
+   testbench, tt, -40 C, 20 uA), because nothing then lifts the well before the window opens. A
+   12 um follow capacitor dragged the well 0.26 V under the substrate at start-up (slow, stage
+   3), where the pump node starts below ground, and both 10 and 12 um stalled the stage testbench
+   at stage 3 (fast, -40 C).
+
+   The stress testbench gives these figures (schematic, 20 uA and -40 C unless the row names
+   otherwise). Pump node is the worst pump node to well bias over both paths, input is the
+   worst input to well bias, and the last column is the worst steady junction of the whole pump.
+
+   ===========  =========  ========================  ========================  ==================
+   Corner       Follow     Pump node, stage 1 / 2 /  Input, stage 1 / 2 / 3    Whole pump (V)
+                capacitor  3 (V)                     (V)
+   ===========  =========  ========================  ========================  ==================
+   tt           without    0.48 / 0.46 / 0.43        0.16 / 0.25 / 0.21        0.48
+   tt           with       0.23 / 0.21 / 0.19        0.09 / 0.22 / 0.17        0.28, driver
+   fast         without    0.58 / 0.56 / 0.51        0.19 / 0.21 / 0.20        0.58
+   fast         with       0.24 / 0.22 / 0.20        0.08 / 0.17 / 0.14        0.36, latch
+   fast, 125 C  with       0.24 / 0.23 / 0.23        0.07 / 0.20 / 0.18        0.30, latch
+   fast, 0 uA   with       0.24 / 0.22 / 0.20        0.08 / 0.08 / 0.07        0.37, latch
+   slow         with       0.23 / 0.21 / 0.18        0.12 / 0.25 / 0.20        0.35, driver
+   sf           with       0.20 / 0.16 / 0.13        0.14 / 0.28 / 0.19        0.33, driver
+   fs           with       0.24 / 0.22 / 0.21        0.11 / 0.23 / 0.23        0.32, latch
+   ===========  =========  ========================  ========================  ==================
+
+   The rows without the capacitor come from signoff sim of the stress testbench on commit 928e3a3,
+   and the rows with it from signoff sim on commit e9012cc, which added it. The other corners were not
+   run without it. With the capacitor every switched-well junction stays under 0.3 V, and the
+   largest is now the input to well bias of stage 2 at sf, the droop of the pump node under its
+   input before the window opens. The worst junctions of the whole pump have moved to the
+   level-shifter latches (the reference to eap junction of the stage-3 hold NMOS, 0.33 V at fast,
+   -40 C before the change and 0.36 V after it) and to the gate logic of the drivers, which the
+   pump node's edge had hidden. The balance capacitor couples the fall of the well into eap, so a
+   follow capacitor without it gave 0.24 V on that latch junction at fast, -40 C, but 0.28 V on
+   the input to well junction at tt.
+
+   The stage testbench, whose 3 ns plate edges never showed the lag, still gives 0.14 V of steady
+   forward bias at tt, with the same step and reverse charge. The bottom plate of the follow
+   capacitor (3 fF, estimated) raised the top-plate parasitic of a pump node from 106.7 to
+   110.4 fF (stage testbench, tt, stages 1 to 3, schematic). The load testbench at tt gives
+   6.77 V, 1.83 us of settling, 10.2 mV of ripple, 286 uW and 47.4 % (schematic), against 6.78 V,
+   1.83 us, 10.6 mV, 288 uW and 47.1 % in the CI run on commit e8c25b0. At sf it gives 5.89 V,
+   4.94 us, 10.1 mV, 292 uW and 40.4 %, against 5.89 V, 5.96 us, 10.7 mV, 293 uW and 40.2 %.
 
 Larger balance capacitors overshot at the window close
    At the close the enable falls about 0.5 ns before the gate rises, so the balance capacitor

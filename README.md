@@ -112,13 +112,13 @@ the schematic, made after the changes they describe (stage 3 at a fixed input wi
 | driver | window closes before the plate leaves 10 % (ns) | 3.46 | above 0 |
 | driver | driver power, own logic, 20 MHz (uW) | 7.32 | |
 | stage | step out - in (V) | 1.65 | |
-| stage | reverse charge per cycle (% of forward) | 0.001 | at most 10 |
+| stage | reverse charge per cycle (% of forward) | 0.0008 | at most 10 |
 | stage | largest junction forward bias, steady (V) | 0.14 | at most 0.3 |
-| stage | precharge gate charge per path (fF) | 47.0 | at most 50 |
-| stage | top-plate parasitic per pump node (fF) | 106.7 | at most 120 |
+| stage | precharge gate charge per path (fF) | 46.9 | at most 50 |
+| stage | top-plate parasitic per pump node (fF) | 110.4 | at most 120 |
 
 The stage figures are the worst of the three stages at tt (stage testbench with `--at stage=1,2,3`,
-schematic, after the 36 um switches and the balance capacitors). With 10 mismatch samples at tt
+schematic, after the 36 um switches, the balance capacitors and the follow capacitors). With 10 mismatch samples at tt
 (CI run on commit e8c25b0) the gap lies between 1.31 and 1.66 ns, and the window margins between
 3.16 and 3.49 ns (open) and 3.36 and 3.59 ns (close).
 
