@@ -15,9 +15,8 @@ xwell_to_input_a wa ga in wa sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0
 * switch can follow, so the well is carried along with its node. A larger one dragged the well
 * under the substrate at start-up and stalled the stage testbench.
 xfollow_a wa a sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-* 3 fF: the rise of eap lifts the well before the fall of ga kicks it down. With the follow
-* capacitor 6 fF kicked eap under its reference on the fall of the well.
-xbalance_a eap wa sky130_fd_pr__cap_mim_m3_1 w=1.07 l=1.07
+* 6 fF: the rise of eap lifts the well by about what the fall of ga then takes off it
+xbalance_a eap wa sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 * 4/0.5: 9.1 kohm at |vgs| 1.42 V, ss -40 C (switch table)
 xpull_up_a ga eap a wa sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 2/0.5: 3.1 kohm at |vgs| 1.42 V, ss -40 C (switch table)
@@ -28,7 +27,7 @@ xprecharge_b b gb in wb sky130_fd_pr__pfet_g5v0d10v5 w=36 l=0.5 nf=4 ad=5.22 as=
 xwell_to_node_b wb ebp b wb sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwell_to_input_b wb gb in wb sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfollow_b wb b sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xbalance_b ebp wb sky130_fd_pr__cap_mim_m3_1 w=1.07 l=1.07
+xbalance_b ebp wb sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xpull_up_b gb ebp b wb sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpull_down_b gb ebp ref ref sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
