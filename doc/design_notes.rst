@@ -219,7 +219,9 @@ Switched well carried over the plate rise by a follow capacitor
    -40 C before the change and 0.36 V after it) and to the gate logic of the drivers, which the
    pump node's edge had hidden. The balance capacitor couples the fall of the well into eap, so a
    follow capacitor without it gave 0.24 V on that latch junction at fast, -40 C, but 0.28 V on
-   the input to well junction at tt.
+   the input to well junction at tt. A 3 fF balance capacitor gave 0.28 V on the latch junction at
+   fast, -40 C, but 0.30 V from the input into the stage-2 well at sf (debug copies of the stress
+   testbench, 20 uA, schematic), so the balance capacitor stays at 6 fF.
 
    The stage testbench, whose 3 ns plate edges never showed the lag, still gives 0.14 V of steady
    forward bias at tt, with the same step and reverse charge. The bottom plate of the follow
