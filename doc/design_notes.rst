@@ -226,7 +226,10 @@ Switched well carried over the plate rise by a follow capacitor
    The stage testbench, whose 3 ns plate edges never showed the lag, still gives 0.14 V of steady
    forward bias at tt, with the same step and reverse charge. The bottom plate of the follow
    capacitor (3 fF, estimated) raised the top-plate parasitic of a pump node from 106.7 to
-   110.4 fF (stage testbench, tt, stages 1 to 3, schematic). The load testbench at tt gives
+   110.4 fF (stage testbench, tt, stages 1 to 3, schematic). At fast and slow the stage testbench
+   gives 0.16 and 0.22 V and runs to its end at every stage. At fast the precharge gate charge of
+   stage 1 is 52.5 fF, against 52.4 fF before the change (a copy of the stage testbench), so that
+   corner was already over the 50 fF budget that the tt figure meets. The load testbench at tt gives
    6.77 V, 1.83 us of settling, 10.2 mV of ripple, 286 uW and 47.4 % (schematic), against 6.78 V,
    1.83 us, 10.6 mV, 288 uW and 47.1 % in the CI run on commit e8c25b0. At sf it gives 5.89 V,
    4.94 us, 10.1 mV, 292 uW and 40.4 %, against 5.89 V, 5.96 us, 10.7 mV, 293 uW and 40.2 %.
