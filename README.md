@@ -120,8 +120,7 @@ the schematic, made after the changes they describe (stage 3 at a fixed input wi
 The stage figures are the worst of the three stages at tt (stage testbench with `--at stage=1,2,3`,
 schematic, after the 36 um switches, the balance capacitors and the follow capacitors). With 10
 mismatch samples at tt (CI run on commit e8c25b0) the gap lies between 1.31 and 1.66 ns, and the
-window margins between
-3.16 and 3.49 ns (open) and 3.36 and 3.59 ns (close).
+window margins between 3.16 and 3.49 ns (open) and 3.36 and 3.59 ns (close).
 
 ## Tools
 
