@@ -317,6 +317,13 @@ def draw_stage(drawing, router, x_start, stage):
         router.drop(nets["well"], balance_x - 0.3, mim_top + 0.1, 0.4, MET3)
         router.drop(nets["ep"], balance_x + 0.8, mim_top - 0.8, 0.4, MET4)
 
+        # follow capacitor, the switched well over its pump node
+        follow = 8.0
+        follow_x = balance_x + 1.6 + 5.0
+        draw_mim(drawing, follow_x, mim_top - follow, follow)
+        router.drop(nets["own"], follow_x - 0.3, mim_top + 0.1, 0.4, MET3)
+        router.drop(nets["well"], follow_x + follow / 2, mim_top - follow / 2, 0.4, MET4)
+
         # pump capacitors
         lane = x_start + 8.0
         if stage == 3:
