@@ -118,14 +118,16 @@ the schematic, made after the changes they describe (stage 3 at a fixed input wi
 | driver | driver power, own logic, 20 MHz (uW) | 7.32 | |
 | driver_stage1 | window opens after the plate reaches 10 %, two capacitors (ns) | 2.86 | above 0 |
 | driver_stage1 | window closes before the plate leaves 10 %, two capacitors (ns) | 3.80 | above 0 |
-| stage | step out - in (V) | 1.65 | |
+| stage | step out - in (V) | 1.66 | |
 | stage | reverse charge per cycle (% of forward) | 0.0008 | at most 10 |
 | stage | largest junction forward bias, steady (V) | 0.14 | at most 0.3 |
-| stage | precharge gate charge per path (fF) | 46.9 | at most 50 |
-| stage | top-plate parasitic per pump node (fF) | 110.4 | at most 120 |
+| stage | precharge gate charge per path (fF) | 47.2 | at most 50 |
+| stage | top-plate parasitic per pump node (fF) | 87.9 | at most 120 |
 
 The stage figures are the worst of the three stages at tt (stage testbench with `--at stage=1,2,3`,
-schematic, after the 36 um switches, the balance capacitors and the follow capacitors). With 10
+schematic, with the follow capacitors, after the well diodes and bottom-plate loads left the stage
+and transfer schematics for the drawing, which carries them; with those in the schematic the
+top-plate parasitic was 110.4 fF). With 10
 mismatch samples at tt (CI run on commit e8c25b0) the gap lies between 1.31 and 1.66 ns, and the
 window margins between 3.16 and 3.49 ns (open) and 3.36 and 3.59 ns (close).
 
