@@ -176,8 +176,12 @@ No requirement was eased.
      - Breaks the no-forward-bias requirement every cycle.
      - The squaring gates of the clock generator are split into a short switch and a limiter (0.16 V
        at tt, -40 C). The enable NOR of the driver has its long PMOS at VDD (-0.21 V). A balance
-       capacitor cuts the stage-1 well kick from 0.25 to 0.18 V, but the stage-1 pump node still
-       runs 0.43 to 0.54 V ahead of its well on each rising plate edge. Listed open.
+       capacitor cuts the stage-1 well kick from 0.25 to 0.18 V. The pump node ran 0.43 to 0.58 V
+       ahead of its well on each rising plate edge in every stage, because the 2 um well switch
+       cannot follow a 0.2 ns edge. A 0.13 pF follow capacitor from each switched well to its pump
+       node brings every switched-well junction under 0.3 V in steady state at every corner run
+       (worst 0.28 V, sf). The worst steady junction of the whole pump is then 0.28 to 0.37 V in the
+       level-shifter latches and the drivers' gate logic. Listed open.
      - Row forward_v of the stress testbench.
    * - 17
      - The middles of the series capacitor pairs have no DC path. On silicon their level is set by
