@@ -27,10 +27,11 @@ xpull_up_b gb ebp b wb sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd
 xpull_down_b gb ebp ref ref sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * level shifter a
-* two 0.2 pF in series, so neither sees more than half of the up to 4 V between ea and eap
-* 0.2 pF each: 2 fF/um2 over (w + 0.15 um)(l + 0.15 um)
-xcouple_low_a ea_mid ea sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcouple_high_a eap ea_mid sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+* two 0.4 pF in series, so neither sees more than half of the up to 4 V between ea and eap
+* 0.4 pF each: 2 fF/um2 over (w + 0.15 um)(l + 0.15 um); at 0.2 pF the drawn wiring on eap (about
+* 30 fF) left the coupled step too short to flip the latch at slow and fs
+xcouple_low_a ea_mid ea sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcouple_high_a eap ea_mid sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * the hold inverter is weak, so the coupled edge sets eap from either state
 xhold_p_a eap eapb in in sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold_n_a eap eapb ref ref sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -39,8 +40,8 @@ xsense_p_a eapb eap in in sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29
 xsense_n_a eapb eap ref ref sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * level shifter b
-xcouple_low_b eb_mid eb sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcouple_high_b ebp eb_mid sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcouple_low_b eb_mid eb sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcouple_high_b ebp eb_mid sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xhold_p_b ebp ebpb in in sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold_n_b ebp ebpb ref ref sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsense_p_b ebpb ebp in in sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -21,7 +21,7 @@ TRACK_PITCH = 1.2
 GLOBAL = ["VSS", "VDD", "n1", "n2", "VOUT"]
 # tracks of path a from the centre outwards, mirrored for path b
 # The level-shifter latch is weak, so its nodes take the tracks next to the devices, where their columns
-# are shortest, with a track at ref between them. Its flip at slow is still short of margin (design notes).
+# are shortest, with a track at ref between them.
 LOCAL = ["transfer_well", "gate", "well", "own", "enable", "ep", "shield", "epb"]
 ROW_GAP = 2.0
 
@@ -290,7 +290,7 @@ def draw_stage(drawing, router, x_start, stage):
         right, low, lefts = draw_row(drawing, router, x_start, ROW_TOP, stage, path)
         lowest = min(lowest, low)
     mim_top = lowest - 3.0
-    coupling = 9.85
+    coupling = 14.0
     cap_top = mim_top - coupling - 4.0
     plates = []
     for path, flip in (("a", 1), ("b", -1)):
