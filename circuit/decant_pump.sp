@@ -21,22 +21,12 @@ xcore VDD VSS n1 n2 VOUT a1 b1 a2 b2 a3 b3 plate_a1 plate_b1 plate_a2 plate_b2 p
 + enable_a1 enable_b1 enable_a2 enable_b2 enable_a3 enable_b3 pump_core
 
 * estimated wire loads
-* bottom plates: metal3 at 12.4 aF/um2 and 41 aF/um of edge, plus the driver feed
-cwire_plate_a1 plate_a1 VSS 85f
-cwire_plate_b1 plate_b1 VSS 85f
-cwire_plate_a2 plate_a2 VSS 50f
-cwire_plate_b2 plate_b2 VSS 50f
-cwire_plate_a3 plate_a3 VSS 85f
-cwire_plate_b3 plate_b3 VSS 85f
-* pump nodes: top-plate strap to the switches
-cwire_a1 a1 VSS 25f
-cwire_b1 b1 VSS 25f
-cwire_a2 a2 VSS 20f
-cwire_b2 b2 VSS 20f
-cwire_a3 a3 VSS 25f
-cwire_b3 b3 VSS 25f
-* stage nodes and output
-cwire_n1 n1 VSS 15f
-cwire_n2 n2 VSS 15f
-cwire_vout VOUT VSS 15f
+* plate feeds from the drivers to the drawn core, about 100 um of metal3 each
+* the core's extraction carries its own plate, pump-node, stage-node and output wiring
+cwire_plate_a1 plate_a1 VSS 10f
+cwire_plate_b1 plate_b1 VSS 10f
+cwire_plate_a2 plate_a2 VSS 10f
+cwire_plate_b2 plate_b2 VSS 10f
+cwire_plate_a3 plate_a3 VSS 10f
+cwire_plate_b3 plate_b3 VSS 10f
 .ends decant_pump
