@@ -843,7 +843,8 @@ transfer schematics, because the drawn wells and plates now carry them and LVS r
 with no drawn device. The block testbenches therefore simulate the stage without them.
 
 The figures below come from Magic's extraction of the drawn core (capacitance only) in one sign-off
-run of the pump core configuration, which also ran DRC, LVS and the core testbench. The capacitance of each pump node excludes its coupling
+run of the pump core configuration with the 0.4 pF level-shifter pairs, which also ran DRC, LVS and
+the core testbench. The capacitance of each pump node excludes its coupling
 to its own bottom plate (stage 3: the middle node of the series pair), which lies in parallel with
 the pump capacitor and is 431.4 fF in stage 1, 212.4 fF in stage 2 and 427.5 fF in stage 3.
 
@@ -855,34 +856,92 @@ the pump capacitor and is 431.4 fF in stage 1, 212.4 fF in stage 2 and 427.5 fF 
      - Stage 2
      - Stage 3
    * - pump node a / b, total (fF)
-     - 46.9 / 46.8
-     - 43.5 / 43.3
-     - 43.9 / 43.8
+     - 47.6 / 47.4
+     - 44.1 / 43.9
+     - 44.6 / 44.4
    * - pump node a / b, to VSS (fF)
-     - 17.7 / 18.2
-     - 13.4 / 13.9
-     - 13.8 / 14.4
+     - 17.6 / 18.1
+     - 13.4 / 14.0
+     - 13.8 / 14.3
    * - bottom plate a / b, to VSS (fF)
-     - 79.4 / 79.4
-     - 42.6 / 42.6
+     - 79.2 / 79.2
+     - 42.4 / 42.4
      - 73.2 / 73.2
 
-The drawn core covers 83643 um2 (pump_core.area_um2 of the LVS check), with 103 devices and 23
-ports matched, zero errors in the kit's KLayout deck and in Magic, and 4953 fF of wiring
-capacitance. Stage 3's middle nodes carry 82.8 fF to VSS each.
+The drawn core covers 86674 um2 (pump_core.area_um2 of the LVS check), with 103 devices and 23
+ports matched, zero errors in the kit's KLayout deck and in Magic, and 5102 fF of wiring
+capacitance. Stage 3's middle nodes carry 82.6 fF to VSS each. With the 0.2 pF pairs the core
+covered 83643 um2 with 4953 fF of wiring.
 
-The whole pump was run once at tt with the extracted core in place of the schematic one (load
-testbench, tt, 1.8 V, 27 C, a configuration made for that run alone with the layout key on
-pump_core, and the estimated loads on the pump nodes, n1, n2 and VOUT removed). The plate loads
-were kept whole, so the plates' metal inside the core is counted twice, about 80 fF a plate in
-stages 1 and 3. It gave 6.68 V, 1.93 us of settling, 9.2 mV of ripple, 361 uW of supply power
-(310 uW through the logic strap, 51 uW into the stages) and 37.0 % efficiency, against 6.78 V,
-1.83 us, 10.6 mV, 288 uW and 47.1 % on the schematic. The run took 410 s of CPU time on one
-thread, against about 260 s for the schematic. The rise of the logic share is not analysed yet.
-The plates' extracted capacitance to VSS (390 fF over the six plates, about 25 uW at 1.8 V and 20
-MHz) explains only part of it. This run is not part of the
-sign-off, and the load and stress rows stay on the schematic until the slow failure below is
-mended.
+The load and stress rows of the pump's configuration run on the extracted core, which takes the
+layout key there. The estimated wire loads of the top cell that the extraction now carries (pump
+nodes, n1, n2, VOUT and the plates inside the core) were removed, and each plate keeps 10 fF for
+its feed from the driver outside the core. The table compares single load runs on the schematic
+and on the extraction (load testbench, tt at 1.8 V and 27 C, sf at 1.62 V and -40 C, 20 uA, both
+with the 0.4 pF level-shifter pairs). CPU time is the user time of one ngspice thread. The sf run
+on the extraction was not timed alone, and its figure is its wall time on a shared machine. The
+sf figure on the schematic is that of the same deck with the 0.2 pF pairs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, schematic
+     - tt, extracted
+     - sf, schematic
+     - sf, extracted
+   * - output (V)
+     - 6.79
+     - 6.70
+     - 5.97
+     - 5.83
+   * - settling to 90 % (us)
+     - 1.76
+     - 1.88
+     - 4.71
+     - 6.64
+   * - ripple, peak to peak (mV)
+     - 10.2
+     - 9.3
+     - 10.6
+     - 10.0
+   * - supply power (uW)
+     - 279
+     - 341
+     - 228
+     - 276
+   * - logic strap / stages (uW)
+     - 233 / 46
+     - 289 / 52
+     - 189 / 39
+     - 234 / 43
+   * - efficiency (%)
+     - 48.8
+     - 39.3
+     - 52.4
+     - 42.2
+   * - run length / CPU time (us / s)
+     - 4.5 / 129
+     - 4.5 / 158
+     - 8 / 247
+     - 10.5 / about 365
+
+The extra supply power lies almost wholly in the logic strap, 57 uW at tt. In debug copies of
+the tt run with a zero-volt meter in each plate and enable line, the charge that the drivers pushed
+into the six plates, taken times VDD, rose by 37 uW against the schematic, and that into the six
+enables by 9 uW. Removing the 82.6 fF from each stage-3 capacitor middle to VSS took 10.5 uW off the
+logic strap, which matches the stage-3 plates' share. Removing the extracted coupling of each plate
+to its own pump node (431 fF in stage 1) changed nothing. The rest of the stage-1 and stage-2
+plate rise is not located. Each pump node carries about 48 fF of wiring where the schematic
+estimated 25 fF, and 15 fF of it couples to nets that swing against the node (wa, ga, eap, the
+enable and the other path). Estimated as switched capacitance, that is about 2 uW a node. Supply
+power of the whole pump carries about 10 % of uncertainty from the simulator step (open items),
+which is far less than the rise.
+
+A stress run on the extraction at fast, -40 C and 20 uA (stress testbench, extracted) gave at most
+4.62 V on a gate, 3.95 V drain to source, 1.42 V of forward bias over the whole run and 0.67 V in
+steady state, 3.88 V across one MIM capacitor and 2.29 V on a core device. With EN falling at 8 us
+it gave 0.98 V of forward bias after the stop. Both conditions together took 830 s of CPU time.
 
 First layout broke the latch-up and deep n-well spacing rules
    Magic reported the precharge switch more than 15 um from its well tap (LU.3), and the deep
@@ -894,22 +953,49 @@ The core testbench ran every corner at 1.8 V
    signoff adds the corner's supply parameter after the deck, and the first deck ended in .end,
    so the deck's own vdd of 1.8 V held at every corner. The deck has no .end.
 
-Stage-1 level shifter does not flip at slow on the extraction
-   With the extracted core the output of the core testbench collapses to about 1 V at slow (ss,
-   1.62 V, -40 C), while the schematic reaches 5.70 V in the same testbench and the extraction
-   reaches 6.58 V at tt and 7.32 V at fast (core testbench, 4 us from stage nodes set under their
-   final levels, output averaged over the last 0.5 us, still rising at tt and fast). In stage 1 the edge of ea lifts eap by about 1.0 V
-   where the schematic gives 1.37 V, which stays under the trip point of the sense inverter, so
-   eapb never falls, the hold PMOS never restores eap and ga is not pulled to ref. The extracted
-   wiring adds about 30 fF to eap (11 fF of it to VSS, which in stage 1 includes the ref p-well
-   and its ring, and 9 fF to ea_mid, which helps) and 10 fF to eapb. Five drawings were tried:
-   latch tracks side by side at the centre of the bank, apart in the bank, side by side at the
-   edge beside the devices, at the edge with a ref track between eap and eapb, and that with the
-   latch devices and level-shifter capacitors moved together. All failed the same way, with 26 to
-   32 fF on eap. In debug copies of
-   the slow run, removing only the extracted capacitors of eap, eapb and ea_mid gave 5.25 V,
-   halving those of eap and eapb (ea_mid kept) gave 4.75 V and 0.7 of them 2.92 V, the schematic
-   with 10 fF added to eap and 6 fF to eapb still gave 5.45 V, and level-shifter coupling
-   capacitors of 12 um a side in the extracted netlist brought the core above 4.7 V. The stage needs more coupling capacitance or a
-   lighter latch, which is a change to the stage schematic, so the failure stands among the open
-   items and the load and stress rows stay on the schematic.
+Stage-1 level shifter did not flip at slow on the extraction
+   With the extracted core the output of the core testbench collapsed to about 1 V at slow (ss,
+   1.62 V, -40 C), while the schematic reached 5.70 V in the same testbench and the extraction
+   reached 6.58 V at tt and 7.32 V at fast (core testbench, 4 us from stage nodes set under their
+   final levels, output averaged over the last 0.5 us, still rising at tt and fast). In stage 1 the
+   edge of ea lifted eap by 1.15 V above its level before the edge, and the hold NMOS then drew it
+   down to 0.88 V at slow and to 0.33 V at fs within the 12 ns window before the sense inverter had
+   taken eapb down, so the hold PMOS never restored eap and ga was not pulled to ref (debug copy of
+   the core testbench, extracted, slow and fs, steps read in the last window before 1.5 us). The
+   extracted wiring adds about 30 fF to eap (11 fF of it to VSS, which in stage 1 includes the ref
+   p-well and its ring, and 9 fF to ea_mid, which helps) and 10 fF to eapb. Five drawings were
+   tried: latch tracks side by side at the centre of the bank, apart in the bank, side by side at
+   the edge beside the devices, at the edge with a ref track between eap and eapb, and that with
+   the latch devices and level-shifter capacitors moved together. All failed the same way, with
+   26 to 32 fF on eap. In debug copies of the slow run, removing only the extracted capacitors of
+   eap, eapb and ea_mid gave 5.25 V, halving those of eap and eapb (ea_mid kept) gave 4.75 V and
+   0.7 of them 2.92 V, and the schematic with 10 fF added to eap and 6 fF to eapb still gave
+   5.45 V.
+
+   The latch itself gives little to trade. The sense inverter's trip, where eapb equals eap with
+   1.62 V between in and ref, is 0.75 V at slow, 0.62 V at sf and 0.88 V at fs (DC sweep of the
+   sense inverter alone), and it moves by only 23 mV between a 1 um and a 0.42 um PMOS, because
+   both devices are near threshold there. A hold inverter of 2 or 3 um length left stage 1 short at
+   both slow and fs, and a 1 um sense NMOS mended slow but not fs (debug copies of the core
+   testbench with the extracted netlist edited). The coupling pair was therefore raised from two
+   0.2 pF to two 0.4 pF in series (14 um a side), in the stage schematic and in the drawing. The
+   pair still splits the voltage between ea and eap equally. Because eap swings as far as ea once
+   the latch has flipped, the pair's voltage hardly changes over a cycle, and the larger pair costs
+   only the area and the bottom-plate parasitic of ea_mid (6.4 fF to VSS against 4.1 fF).
+
+   On the new extraction the coupled step on eap is 1.32 V at slow, 1.31 V at sf and 1.32 V at fs,
+   which is 76 %, 111 % and 50 % above the trip at each corner, and eapb falls to ref within the
+   window at all three (debug copy of the core testbench, extracted). The smallest step that still
+   flipped stage 1 at fs was 1.19 V, with 25 fF added to every eap of the new extraction, while a
+   step of 1.19 V from 12 um capacitors and 10 fF more on eap took eapb only to 0.67 V. The step as
+   drawn therefore lies 11 % above the smallest one that flips at fs, and the latch tolerates about
+   25 fF more wire on eap. The extraction gives eap 40.1 fF now, 18.3 fF of it to ea_mid, which
+   is coupling rather than load.
+
+   With the 0.4 pF pairs the extracted core reaches 6.60 V at tt, 5.06 V at slow, 7.33 V at fast,
+   4.73 V at sf and 5.81 V at fs in the core testbench (sign-off run of the pump core
+   configuration, extracted), against 5.72 V at slow, 5.41 V at sf and 5.99 V at fs on the
+   schematic (core testbench, schematic). The core testbench stops at 4 us while the output still
+   rises at slow and sf, so the 0.13 V left at sf above the row's 4.6 V is not a settled figure.
+   The whole pump at sf, which runs until the output has settled, reaches 5.83 V on the extraction
+   (above).

@@ -33,13 +33,17 @@ under the 1.98 V corner of the supply range.
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with junction areas and estimated
+Every figure in the tables below comes from the schematic (transistor netlists with junction areas and estimated
 wire loads, no extracted layout), from the `signoff run` of CI made on commit e8c25b0 in a clean
 clone with an empty HOME. Typical is tt, 1.8 V, 27 C. Slow is ss, 1.62 V, -40 C with low R and C.
 Fast is ff, 1.98 V, 125 C with high R and C. The crossings sf and fs are at 1.62 V, -40 C, with low
-R and C. The load is 20 uA into 20 pF. The pump core is drawn, but its extraction fails the core
-testbench at slow (open items), so the load and stress rows still run on the schematic and the
-extracted column that the specification asks for is empty for every row.
+R and C. The load is 20 uA into 20 pF. The pump core is drawn, its extraction passes the core
+testbench at every corner, and the load and stress rows now run on the extraction. No sign-off run
+has been made on it yet, so the extracted column that the specification asks for is still empty.
+Single load runs on the extraction gave 6.70 V, 1.88 us, 9.3 mV, 341 uW and 39.3 % at tt, against
+6.79 V, 1.76 us, 10.2 mV, 279 uW and 48.8 % on the schematic, and 5.83 V with 6.64 us of settling
+and 42.2 % at sf (design notes, pump core drawing). The rise of supply power on the extraction is
+only partly explained (open items).
 
 | Figure | Limit | tt | slow | fast | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
@@ -116,14 +120,16 @@ the schematic, made after the changes they describe (stage 3 at a fixed input wi
 | driver | driver power, own logic, 20 MHz (uW) | 7.32 | |
 | stage | step out - in (V) | 1.66 | |
 | stage | reverse charge per cycle (% of forward) | 0.001 | at most 10 |
-| stage | largest junction forward bias, steady (V) | 0.17 | at most 0.3 |
+| stage | largest junction forward bias, steady (V) | 0.18 | at most 0.3 |
 | stage | precharge gate charge per path (fF) | 47.0 | at most 50 |
-| stage | top-plate parasitic per pump node (fF) | 88.1 | at most 120 |
+| stage | top-plate parasitic per pump node (fF) | 88.2 | at most 120 |
 
 The stage figures are the worst of the three stages at tt (stage testbench with `--at stage=1,2,3`,
 schematic, after the well diodes and bottom-plate loads left the stage and transfer schematics for
 the drawing, which took the top-plate parasitic from 106.7 to 88.1 fF and the steady forward bias
-from 0.14 to 0.17 V). With 10 mismatch samples at tt
+from 0.14 to 0.17 V). The step, reverse charge, forward bias, gate charge and top-plate figures
+were run again with the 0.4 pF level-shifter pairs (stage testbench, tt, stages 1 to 3, schematic),
+which read 0.178 V of forward bias and 88.2 fF. With 10 mismatch samples at tt
 (CI run on commit e8c25b0) the gap lies between 1.31 and 1.66 ns, and the window margins between
 3.16 and 3.49 ns (open) and 3.36 and 3.59 ns (close).
 
