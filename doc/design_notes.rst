@@ -983,6 +983,14 @@ Stage-1 level shifter did not flip at slow on the extraction
    the latch has flipped, the pair's voltage hardly changes over a cycle, and the larger pair costs
    only the area and the bottom-plate parasitic of ea_mid (6.4 fF to VSS against 4.1 fF).
 
+   In the stage testbench at tt (schematic, stages 1 to 3, each against the same deck with the
+   0.2 pF pairs) the step stays at 1.657 V, the precharge gate charge at 47.0 fF and the
+   top-plate parasitic at 88.2 fF. The load on ea rises from 16.3 to 19.1 fF, and the steady
+   forward bias from 0.168 to 0.178 V. The start-up forward bias rises from 1.41 to 1.65 V in
+   stage 2 and from 1.27 to 1.36 V in stage 3, and the start-up gate stress in stage 2 from 3.94
+   to 4.03 V. Which junction carries the start-up rise was not traced. It belongs to the inverted
+   node order at start-up that the well selectors must mend (open items, node order).
+
    On the new extraction the coupled step on eap is 1.32 V at slow, 1.31 V at sf and 1.32 V at fs,
    which is 76 %, 111 % and 50 % above the trip at each corner, and eapb falls to ref within the
    window at all three (debug copy of the core testbench, extracted). The smallest step that still
