@@ -958,9 +958,9 @@ Stage-1 level shifter did not flip at slow on the extraction
    1.62 V, -40 C), while the schematic reached 5.70 V in the same testbench and the extraction
    reached 6.58 V at tt and 7.32 V at fast (core testbench, 4 us from stage nodes set under their
    final levels, output averaged over the last 0.5 us, still rising at tt and fast). In stage 1 the
-   edge of ea lifted eap by 1.15 V above its level before the edge, and the hold NMOS then drew it
-   down to 0.88 V at slow and to 0.33 V at fs within the 12 ns window before the sense inverter had
-   taken eapb down, so the hold PMOS never restored eap and ga was not pulled to ref (debug copy of
+   edge of ea lifted eap by 1.15 V above its level before the edge, and eap then sank to 0.88 V at
+   slow and to 0.33 V at fs within the 12 ns window before the sense inverter had taken eapb down,
+   so the hold PMOS never restored eap and ga was not pulled to ref (debug copy of
    the core testbench, extracted, slow and fs, steps read in the last window before 1.5 us). The
    extracted wiring adds about 30 fF to eap (11 fF of it to VSS, which in stage 1 includes the ref
    p-well and its ring, and 9 fF to ea_mid, which helps) and 10 fF to eapb. Five drawings were
@@ -995,7 +995,8 @@ Stage-1 level shifter did not flip at slow on the extraction
    which is 76 %, 111 % and 50 % above the trip at each corner, and eapb falls to ref within the
    window at all three (debug copy of the core testbench, extracted). The smallest step that still
    flipped stage 1 at fs was 1.19 V, with 25 fF added to every eap of the new extraction, while a
-   step of 1.19 V from 12 um capacitors and 10 fF more on eap took eapb only to 0.67 V. The step as
+   step of 1.19 V from 12 um capacitors and 10 fF more on eap in the earlier extraction took eapb
+   only to 0.67 V. The step as
    drawn therefore lies 11 % above the smallest one that flips at fs, and the latch tolerates about
    25 fF more wire on eap. The extraction gives eap 40.1 fF now, 18.3 fF of it to ea_mid, which
    is coupling rather than load.
