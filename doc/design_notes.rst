@@ -926,17 +926,56 @@ sf figure on the schematic is that of the same deck with the 0.2 pF pairs.
      - 8 / 247
      - 10.5 / about 365
 
-The extra supply power lies almost wholly in the logic strap, 57 uW at tt. In debug copies of
-the tt run with a zero-volt meter in each plate and enable line, the charge that the drivers pushed
-into the six plates, taken times VDD, rose by 37 uW against the schematic, and that into the six
-enables by 9 uW. Removing the 82.6 fF from each stage-3 capacitor middle to VSS took 10.5 uW off the
-logic strap, which matches the stage-3 plates' share. Removing the extracted coupling of each plate
-to its own pump node (431 fF in stage 1) changed nothing. The rest of the stage-1 and stage-2
-plate rise is not located. Each pump node carries about 48 fF of wiring where the schematic
-estimated 25 fF, and 15 fF of it couples to nets that swing against the node (wa, ga, eap, the
-enable and the other path). Estimated as switched capacitance, that is about 2 uW a node. Supply
-power of the whole pump carries about 10 % of uncertainty from the simulator step (open items),
-which is far less than the rise.
+The extra supply power lies almost wholly in the logic strap, 57 uW at tt. It was located in debug
+copies of the extracted tt run (load testbench, 4.5 us, logic strap averaged over 3.45 to 4.45 us),
+each with one group of the extracted wiring capacitors taken out. The strap draws 289 uW with all
+of them and 198 uW with none, so the core's wiring costs 92 uW there, where the schematic's
+estimated loads cost about 35 uW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring taken out
+     - Capacitance (fF)
+     - Logic strap (uW)
+     - Change (uW)
+   * - none
+     -
+     - 289.4
+     -
+   * - stage-3 capacitor middles to VSS
+     - 165
+     - 278.9
+     - -10.5
+   * - each plate to its own pump node or middle
+     - 2148
+     - 289.4
+     - 0.0
+   * - pump nodes to every net but their plates and middles
+     - 268
+     - 274.8
+     - -14.6
+   * - nets inside stages 2 and 3 (gate drives, latches, wells, ea_mid)
+     - 664
+     - 261.7
+     - -27.7
+   * - nets inside stage 1
+     - 332
+     - 280.1
+     - -9.4
+   * - all
+     - 5102
+     - 197.7
+     - -91.7
+
+The plates' own wiring to VSS (390 fF, about 25 uW) is what the schematic's plate estimates already
+held. The rise comes from nets the schematic carried no wiring on. The capacitor middles of stage 3
+swing with their plates. The nets inside each stage swing by one step every cycle and are charged
+from in and ref, which in stages 2 and 3 are pumped nodes, so each of their femtofarads costs two
+or three times its own switching power in the drivers. A zero-volt meter in each plate and enable
+line showed the same in the charge the drivers push: 37 uW more into the plates and 9 uW more into
+the enables, times VDD. Supply power of the whole pump carries about 10 % of uncertainty from the
+simulator step (open items), which is far less than the rise.
 
 A stress run on the extraction at fast, -40 C and 20 uA (stress testbench, extracted) gave at most
 4.62 V on a gate, 3.95 V drain to source, 1.42 V of forward bias over the whole run and 0.67 V in

@@ -42,8 +42,9 @@ testbench at every corner, and the load and stress rows now run on the extractio
 has been made on it yet, so the extracted column that the specification asks for is still empty.
 Single load runs on the extraction gave 6.70 V, 1.88 us, 9.3 mV, 341 uW and 39.3 % at tt, against
 6.79 V, 1.76 us, 10.2 mV, 279 uW and 48.8 % on the schematic, and 5.83 V with 6.64 us of settling
-and 42.2 % at sf (design notes, pump core drawing). The rise of supply power on the extraction is
-only partly explained (open items).
+and 42.2 % at sf (design notes, pump core drawing). The rise of supply power on the extraction
+comes from the wiring of the nets inside the stages, the pump nodes and the stage-3 capacitor
+middles, which the schematic carried no load on.
 
 | Figure | Limit | tt | slow | fast | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
