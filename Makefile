@@ -5,7 +5,8 @@ CROSSINGS := fast_low_supply,sf_hot,fs_hot,slow_high_rc,fast_low_rc
 .PHONY: load test unit signoff layout picture tables blocks offsets crossings clean
 
 # the main job: the whole pump at one corner, without the mismatch samples
-load:
+# the pump core is simulated from its extraction, so its GDS is drawn first
+load: layout
 	signoff sim signoff/pump.toml load --corner $(CORNER) --samples 0
 
 # the project's tests: unit tests, then every configuration signed off whole
@@ -34,7 +35,7 @@ blocks:
 	signoff sim signoff/pump.toml clockgen driver stage --corner $(CORNER)
 
 # stress at fast, -40 C, no load, with every floating middle node started 1 V off either way
-offsets:
+offsets: layout
 	signoff sim signoff/pump.toml stress --corner fast --at iload=0 --at temp=-40 --at middle_offset=1,-1 -j 2 --out build/offsets
 
 # block testbenches once at the crossings outside the locked corners, stage at each of its three places
