@@ -28,8 +28,9 @@ xpull_down_b gb ebp ref ref sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.
 
 * level shifter a
 * two 0.4 pF in series, so neither sees more than half of the up to 4 V between ea and eap
-* 0.4 pF each: 2 fF/um2 over (w + 0.15 um)(l + 0.15 um); at 0.2 pF the drawn wiring on eap (about
-* 30 fF) left the coupled step too short to flip the latch at slow and fs
+* 0.4 pF each: 2 fF/um2 over (w + 0.15 um)(l + 0.15 um)
+* at 0.2 pF the drawn wiring on eap (about 30 fF) left the coupled step too short to flip the latch
+* at slow and fs
 xcouple_low_a ea_mid ea sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcouple_high_a eap ea_mid sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * the hold inverter is weak, so the coupled edge sets eap from either state
