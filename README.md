@@ -33,13 +33,18 @@ under the 1.98 V corner of the supply range.
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with junction areas and estimated
+Every figure in the tables below comes from the schematic (transistor netlists with junction areas and estimated
 wire loads, no extracted layout), from the `signoff run` of CI made on commit e8c25b0 in a clean
 clone with an empty HOME. Typical is tt, 1.8 V, 27 C. Slow is ss, 1.62 V, -40 C with low R and C.
 Fast is ff, 1.98 V, 125 C with high R and C. The crossings sf and fs are at 1.62 V, -40 C, with low
-R and C. The load is 20 uA into 20 pF. The pump core is drawn, but its extraction fails the core
-testbench at slow (open items), so the load and stress rows still run on the schematic and the
-extracted column that the specification asks for is empty for every row.
+R and C. The load is 20 uA into 20 pF. The pump core is drawn, its extraction passes the core
+testbench at every corner, and the load and stress rows now run on the extraction. No sign-off run
+has been made on it yet, so the extracted column that the specification asks for is still empty.
+Single load runs on the extraction gave 6.70 V, 1.88 us, 9.3 mV, 341 uW and 39.3 % at tt, against
+6.79 V, 1.76 us, 10.2 mV, 279 uW and 48.8 % on the schematic, and 5.83 V with 6.64 us of settling
+and 42.2 % at sf (design notes, pump core drawing). The rise of supply power on the extraction
+comes from the wiring of the nets inside the stages, the pump nodes and the stage-3 capacitor
+middles, which the schematic carried no load on.
 
 | Figure | Limit | tt | slow | fast | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
