@@ -125,12 +125,12 @@ the schematic, made after the changes they describe (stage 3 at a fixed input wi
 | driver_stage1 | window closes before the plate leaves 10 %, two capacitors (ns) | 3.80 | above 0 |
 | stage | step out - in (V) | 1.66 | |
 | stage | reverse charge per cycle (% of forward) | 0.0008 | at most 10 |
-| stage | largest junction forward bias, steady (V) | 0.14 | at most 0.3 |
-| stage | precharge gate charge per path (fF) | 47.2 | at most 50 |
-| stage | top-plate parasitic per pump node (fF) | 87.9 | at most 120 |
+| stage | largest junction forward bias, steady (V) | 0.15 | at most 0.3 |
+| stage | precharge gate charge per path (fF) | 47.1 | at most 50 |
+| stage | top-plate parasitic per pump node (fF) | 88.0 | at most 120 |
 
 The stage figures are the worst of the three stages at tt (stage testbench with `--at stage=1,2,3`,
-schematic, with the follow capacitors, after the well diodes and bottom-plate loads left the stage
+schematic, with the follow capacitors and the 0.4 pF level-shifter pairs, after the well diodes and bottom-plate loads left the stage
 and transfer schematics for the drawing, which carries them; with those in the schematic the
 top-plate parasitic was 110.4 fF). With 10
 mismatch samples at tt (CI run on commit e8c25b0) the gap lies between 1.31 and 1.66 ns, and the
