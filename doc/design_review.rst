@@ -220,9 +220,13 @@ No requirement was eased.
      - The rows on extracted transistors are judged on the schematic, and the wiring between stage,
        capacitor and transfer pair is estimated.
      - Binding rows judged on the wrong netlist.
-     - Not built yet. A gdstk drawing of the pump core with a configuration of kind analog is
-       planned.
-     - Listed open until the layout exists.
+     - layout/pump_core.py draws the pump core (three stages, their pump capacitors and transfer
+       pairs, the paths mirrored) with zero DRC errors in both decks and an LVS match. The load and
+       stress rows simulate its extraction, and only the plate feeds outside the core stay
+       estimated. The extracted wiring first left the stage-1 level shifter short of its trip at
+       slow, sf and fs, and the coupling pairs grew from 0.2 to 0.4 pF.
+     - Every load and stress row on the extracted core. Row core_output of the pump core
+       configuration at five corners.
    * - 22
      - A capacitor drawn smaller or with its plates swapped would pass a schematic-only flow.
      - A layout slip that no row sees.
@@ -232,8 +236,9 @@ No requirement was eased.
    * - 23
      - The path symmetry that sets the ripple is not judged on the extracted core.
      - A binding row judged on the wrong netlist.
-     - Not built yet.
-     - Row ripple_mismatch on the extracted core, once drawn.
+     - The two paths of each stage are mirror images, and the extracted capacitance of a against b
+       is in the design notes. ripple_mismatch runs on the extracted core.
+     - Row ripple_mismatch on the extracted core.
 
 Node order at power-up and after EN falls
 -----------------------------------------
