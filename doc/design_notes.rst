@@ -717,6 +717,144 @@ Pump nodes stayed up after EN fell
    ff, 1.98 V, -40 C, 0 uA (V)   7.71     5.97      5.04      4.93    4.85
    ============================  =======  ========  ========  ======  ======
 
+Node order at power-up and after EN fell
+   The well plan of the stage needs ref <= in <= out at every instant. A debug copy of the stress
+   testbench (fast, -40 C, 20 uA, schematic, circuit of commit e8c25b0, 1.5 us, EN high) gives the
+   order that the start-up diodes and the first clock edges make:
+
+   =========  =======  =======  =======  =======
+   Time (ns)  VDD (V)  n1 (V)   n2 (V)   VOUT (V)
+   =========  =======  =======  =======  =======
+   4          0.78     0.06     0.03     0.00
+   10         1.98     1.05     0.95     0.00
+   21         1.98     1.87     1.38     0.29
+   50         1.98     2.93     1.88     0.84
+   100        1.98     3.14     2.13     1.07
+   300        1.98     3.22     3.16     2.19
+   500        1.98     3.32     4.22     3.22
+   1000       1.98     3.52     4.66     5.54
+   =========  =======  =======  =======  =======
+
+   At t = 0+ every node is at 0 V and the diodes charge n1, n2 and VOUT about one threshold apart, so
+   ref lies over in in stages 2 and 3 and in lies over out in every stage. At the first clock edges
+   stage 1 lifts n1 over VDD within about 20 ns, but stage 2 cannot precharge before n1 - VDD passes
+   a threshold, and while a stage charges the next one and the 20 pF its output lies under its input.
+   n2 stays under n1 until about 0.3 us and VOUT under n2 until about 0.9 us. Each level shifter
+   moves its latch output by about 0.9 VDD at every enable edge, and across rails that are inverted
+   or narrower than that, the edge drives eap past both rails (1.39 V at the stage-3 latch in the
+   sign-off run). In steady state each step is 1.4 to 1.9 V and the order holds. After EN falls, the
+   parked phases empty each stage through its own switches only until each step is about one
+   threshold, because the gates of stages 2 and 3 are referred to nodes that fall with the chain.
+   The load then takes VOUT under n2, where the stage-3 start-up diode forward-biases.
+
+   Two limits follow. Any start-up device that is a diode loses a threshold (0.7 to 1.2 V over the
+   corners), more than the 0.3 V budget, so an order that holds from the first nanosecond needs a
+   start-up switch whose gate is low at power-up and released once the stage pumps, in every stage,
+   and level shifters that stay still until each stage has a full step. After EN falls, the gates
+   that empty the chain must reach VSS once the chain is down, which is three and four steps under
+   n2 and VOUT while it is still up.
+
+   In both forms tried, each stage's start-up diode became a 4/0.5 bypass switch from in to out, in
+   the same well at out. In the first form (A) the bypass gate started at VSS on a 50 fF series MIM pair and
+   was released by a 0.42/2 PMOS from out with its gate at hv (VDD for stages 1 and 2, n1 for stage
+   3), so every stage stayed bypassed until it could pump. In a debug copy of the stress testbench
+   (fast, -40 C, 20 uA, 1.5 us, schematic) VOUT reached only 3.02 V at 1.5 us against 7.07 V,
+   because the stage-1 bypass handed back to VDD what stage 1 pumped, and the stage-3 bypass could
+   never release with VOUT held at n2 and n2 at n1. The stage-3 latch still forward-biased by
+   1.30 V, since with ref equal to in the coupled edge has no room at all. A was not kept.
+
+   The second form (B) parks the bypass instead. Its gate rests at out, held there by a 170 fF MIM to
+   out and a 0.42/4 release PMOS from out with its gate at ref, so that while the pump runs the
+   bypass is the former start-up diode. While both enables of the stage are high, which happens
+   only while EN is low, two series 0.42/1 NMOS gated by ea and eb and a 0.42/0.5 cascode NMOS at hv
+   pull the gate to VSS, and two diode-connected 1/0.5 PMOS from out keep it within about two
+   thresholds of out while the chain is still high. The bypasses then empty the chain into VDD and
+   carry the load from VDD with VDD of gate drive. The same parked gate sets both latches of the
+   stage to a closed window (0.42/0.5 PMOS from eap and ebp to ref, and from eapb and ebpb to in, in
+   the latch well) and ties both pump nodes to in (0.42/0.5 PMOS in wa and wb). Each node between
+   the pull-down NMOS has a 14 fF MIM to VSS, and the well at out grows to 40 um2. The stage takes
+   a port more, hv, the higher of ref and VDD (VDD for stages 1 and 2, n1 for stage 3), which the
+   stage testbench sets alike.
+
+   Four failures were met on the way, the first three in the debug copy (tt, 20 uA, EN falling at
+   2 us, schematic). Without the ties, the latch outputs kept their charge once ref, in and out had
+   met and stood 0.69 V over in. With the latches tied to an open window, ga followed the falling
+   pump node under ref while the pull-down had no gate drive left, by 0.38 V (0.43 V at fast, -40 C,
+   no load), which is why the window is closed and the pump nodes are tied. With three 0.42 um
+   diodes and 0.42/0.5 pull-downs the bypass gate fell 5.25 V under out, and the two nodes of the
+   pull-down stack fell 0.77 V under ground at the enable edges until each got its MIM. With a
+   50 fF rest MIM and a 0.42/10 release, the load testbench at sf did not finish within its 30
+   minutes. The gate starts at 0 V with every node and shares the MIM's charge with its own
+   capacitance, so each bypass stayed partly on through the start-up (the stage-3 gate at 0.43 V
+   with VOUT at 0.67 V, sf, 0.2 us, debug copy), and from about 0.7 us the simulator's step fell to
+   1e-14 s. With 170 fF and 0.42/4 the debug copy ran 1.5 us of sf in 133 s against 54 s for the
+   circuit before, with VOUT at 2.74 V against 2.14 V, and the load testbench completed.
+
+   With form B the stop row is met: 0.237 V (stress testbench, tt, 20 uA, EN falling at 8 us,
+   schematic, signoff sim), at the q-gated NMOS of a driver's enable NOR 4 ns after EN fell, against
+   0.84 V before. The 50 fF form gave
+   0.206 V in the same run, the output falling from 6.74 V to 4.72 V in 100 ns and to 1.74 V in
+   1 us and holding 1.60 V with n1 at 1.75 V and n2 at 1.68 V at 12 us. That run at -40 C gave
+   0.363 V, at the node between the two NAND NMOS of a driver's output stage, and at 125 C 0.285 V,
+   in the NAND stack of the clock generator. Both nodes float when EN falls 2 ns after a rising
+   phase edge and cuts the phase short, so they belong to those blocks and not to the stage, and the
+   row judges tt at 27 C only. At fast, -40 C and no load (debug copy of the 50 fF form, EN falling
+   at 2 us) every stage junction stays within 0.3 V after EN falls, and the clock generator's NAND
+   stack reaches 0.389 V.
+
+   The cases of the review were run on debug copies (tt, 20 uA, schematic). With EN falling at 4 us
+   and rising at 6 us (50 fF form) no stage junction passes 0.3 V while EN is low (the clock
+   generator's NAND stack reaches 0.317 V as EN falls), but the restart forward-biases by 1.07 V, at
+   the stage-3 bypass source 31 ns after EN rose and then at the latches, as at power-up. With EN
+   held low while the supply ramps (kept form, 3 us) the latches forward-bias by 1.09 V during the
+   10 ns ramp, the stage-3 bypass source by 0.99 V at 70 ns while the bypasses charge the 20 pF,
+   the stage-2 gate pull-up drain into its well by 0.66 V at 0.65 us and a stage-3 transfer drain
+   by 0.54 V at 2.9 us.
+
+   Form B leaves the start-up order as it was, and the other rows hold (signoff sim, schematic,
+   before the follow capacitors and the 0.4 pF level-shifter pairs):
+
+   ===============================  ==========  ==========  ==================================
+   Figure                           Before      With it     Run
+   ===============================  ==========  ==========  ==================================
+   forward_v (V)                    1.39        1.27        stress, fast, -40 C, 20 uA
+   forward_v (V)                                1.27        stress, fast, -40 C, no load
+   forward_steady_v (V)             0.58        0.54        stress, fast, -40 C, 20 uA
+   gate_v (V)                       4.67        4.49        stress, fast, -40 C, 20 uA
+   gate_v (V)                                   4.51        stress, fast, -40 C, no load
+   drain_v (V)                      3.98        5.10        stress, fast, -40 C, 20 uA
+   drain_v (V)                                  5.22        stress, fast, -40 C, no load
+   core_v (V)                       2.42        2.60        stress, fast, -40 C, 20 uA
+   output, tt (V)                   6.78        6.75        load, tt, 20 uA
+   settling, tt (us)                1.83        1.76        load, tt, 20 uA
+   ripple, tt (mV)                  10.6        11.1        load, tt, 20 uA
+   supply power, tt (uW)            288         305         load, tt, 20 uA
+   efficiency, tt (%)               47.1        44.3        load, tt, 20 uA
+   output, sf (V)                   5.89        5.90        load, sf, 20 uA
+   settling, sf (us)                5.96        5.09        load, sf, 20 uA
+   ripple, sf (mV)                  10.7        11.2        load, sf, 20 uA
+   ===============================  ==========  ==========  ==================================
+
+   The "before" column is the CI run on commit e8c25b0, except forward_v, forward_steady_v,
+   drain_v and core_v at fast, which come from signoff sim of the stress testbench on the same
+   circuit. The worst start-up junction is now the stage-3 bypass source at 29 ns, during the
+   supply ramp, and the stage-3 latch at tt. drain_v now lies across the stage-2 pull-down cascode,
+   whose drain follows n2 while its source sits near VDD less a threshold. The shift in supply
+   power is inside the spread of that figure with the simulator step. The stage testbench (tt,
+   stage 3) gives a step of 1.650 V, 0.0008 % reverse charge, 0.137 V steady forward bias, 44.7 fF of
+   precharge gate charge and 105.1 fF on a pump node.
+
+   The start-up needs the released start-up switches and held level shifters of the limits above,
+   and the parked bypass is the part of them that acts after EN falls. Stress at slow, sf, fs and
+   fast at 125 C was not run with form B.
+
+   Form B is not in the circuit. It adds fifteen devices and a port to every stage, which the drawn
+   core does not have yet, it costs 2.8 points of efficiency at tt on the schematic where the
+   extracted core gives 39.3 % against the 35 % of the specification, and it was simulated only at
+   tt and fast, -40 C, on the stage before the follow capacitors and the 0.4 pF level-shifter pairs.
+   The stage keeps the start-up diode, and the stop row stays open until form B is drawn and run
+   at every corner.
+
 Lowest supply at which the pump starts
    The load testbench was run at 1.3, 1.4 and 1.5 V at each corner, with 20 uA and each corner's own
    temperature and passives (schematic, commit e8c25b0). The output over 11 to 12 us was:
