@@ -1059,8 +1059,8 @@ transfer schematics, because the drawn wells and plates now carry them and LVS r
 with no drawn device. The block testbenches therefore simulate the stage without them.
 
 The figures below come from Magic's extraction of the drawn core (capacitance only) in one sign-off
-run of the pump core configuration with the 0.4 pF level-shifter pairs, which also ran DRC, LVS and
-the core testbench. The capacitance of each pump node excludes its coupling
+run of the pump core configuration on commit 0ac8006, with the 0.4 pF level-shifter pairs and the
+follow capacitors, which also ran DRC, LVS and the core testbench. The capacitance of each pump node excludes its coupling
 to its own bottom plate (stage 3: the middle node of the series pair), which lies in parallel with
 the pump capacitor and is 431.4 fF in stage 1, 212.4 fF in stage 2 and 427.5 fF in stage 3.
 
@@ -1072,21 +1072,21 @@ the pump capacitor and is 431.4 fF in stage 1, 212.4 fF in stage 2 and 427.5 fF 
      - Stage 2
      - Stage 3
    * - pump node a / b, total (fF)
-     - 47.6 / 47.4
-     - 44.1 / 43.9
-     - 44.6 / 44.4
+     - 58.2 / 57.8
+     - 54.7 / 54.3
+     - 55.2 / 54.8
    * - pump node a / b, to VSS (fF)
-     - 17.6 / 18.1
-     - 13.4 / 14.0
-     - 13.8 / 14.3
+     - 20.9 / 21.7
+     - 16.8 / 17.5
+     - 17.2 / 17.9
    * - bottom plate a / b, to VSS (fF)
      - 79.2 / 79.2
      - 42.4 / 42.4
      - 73.2 / 73.2
 
-The drawn core covers 86674 um2 (pump_core.area_um2 of the LVS check), with 103 devices and 23
-ports matched, zero errors in the kit's KLayout deck and in Magic, and 5102 fF of wiring
-capacitance. Stage 3's middle nodes carry 82.6 fF to VSS each. With the 0.2 pF pairs the core
+The drawn core covers 86674 um2 (pump_core.area_um2 of the LVS check), with 23 ports matched, zero
+errors in the kit's KLayout deck and in Magic, and 5181 fF of wiring capacitance. Before the follow
+capacitors it had 5102 fF, and the pump nodes 47.6 / 47.4, 44.1 / 43.9 and 44.6 / 44.4 fF in total. Stage 3's middle nodes carry 82.6 fF to VSS each. With the 0.2 pF pairs the core
 covered 83643 um2 with 4953 fF of wiring.
 
 The load and stress rows of the pump's configuration run on the extracted core, which takes the

@@ -33,75 +33,84 @@ under the 1.98 V corner of the supply range.
 
 ## Results
 
-Every figure in the tables below comes from the schematic (transistor netlists with junction areas and estimated
-wire loads, no extracted layout), from the `signoff run` of CI made on commit e8c25b0 in a clean
-clone with an empty HOME. Typical is tt, 1.8 V, 27 C. Slow is ss, 1.62 V, -40 C with low R and C.
-Fast is ff, 1.98 V, 125 C with high R and C. The crossings sf and fs are at 1.62 V, -40 C, with low
-R and C. The load is 20 uA into 20 pF. The pump core is drawn, its extraction passes the core
-testbench at every corner, and the load and stress rows now run on the extraction. No sign-off run
-has been made on it yet, so the extracted column that the specification asks for is still empty.
-Single load runs on the extraction gave 6.70 V, 1.88 us, 9.3 mV, 341 uW and 39.3 % at tt, against
-6.79 V, 1.76 us, 10.2 mV, 279 uW and 48.8 % on the schematic, and 5.83 V with 6.64 us of settling
-and 42.2 % at sf (design notes, pump core drawing). The rise of supply power on the extraction
-comes from the wiring of the nets inside the stages, the pump nodes and the stage-3 capacitor
-middles, which the schematic carried no load on.
+The extracted figures come from the `signoff run` of CI on commit a418611, made in a clean clone
+with an empty HOME. There the load and stress rows simulate Magic's extraction of the drawn pump
+core (capacitance only) with the clock generator and drivers as schematics. The schematic figures
+come from `signoff sim --schematic` of the load testbench at every corner on commit e074ce1, the
+same circuit, where the core's wiring is not simulated at all (its estimated wire loads left the
+top cell when the drawing took over). Typical is tt, 1.8 V, 27 C. Slow is ss, 1.62 V, -40 C with
+low R and C. Fast is ff, 1.98 V, 125 C with high R and C. The crossings sf and fs are at 1.62 V,
+-40 C, with low R and C. The load is 20 uA into 20 pF. Each cell gives extracted / schematic.
 
 | Figure | Limit | tt | slow | fast | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
-| Output voltage (V) | at least 4.6 | 6.78 | 5.92 | 7.45 | 5.89 | 6.01 | met |
-| Output at VDD 1.62 V, -40 C / 125 C (V) | at least 4.6 | 5.98 / 5.94 | 5.92 / 5.92 | 6.11 / 6.03 | 5.89 / 5.93 | 6.01 / 5.96 | met |
-| Settling to 90 % after clock start (us) | at most 10 | 1.83 | 4.71 | 1.26 | 5.96 | 2.44 | met |
-| Ripple, peak to peak (mV) | at most 60 | 10.6 | 11.8 | 21.1 | 10.7 | 13.2 | met |
-| Ripple with mismatch, 10 fixed seeds (mV) | at most 60 | 10.4 to 11.2 | | | | | met |
-| Supply power (uW) | at most 400, tt | 288 | 264 | 503 | 293 | 247 | met |
-| Efficiency (%) | at least 35, tt | 47.1 | 44.8 | 29.6 | 40.2 | 48.7 | met |
+| Output voltage (V) | at least 4.6 | 6.69 / 6.81 | 5.81 / 6.00 | 7.42 / 7.52 | 5.83 / 6.00 | 5.91 / 6.06 | met |
+| Output at VDD 1.62 V, 125 C (V) | at least 4.6 | 5.91 / 6.03 | 5.81 / 5.97 | 5.99 / 6.09 | 5.86 / 5.99 | 5.87 / 6.00 | met |
+| Output at VDD 1.62 V, -40 C (V) | at least 4.6 | 5.95 / 6.08 | as above | 6.03 / 6.13 | as above | as above | met |
+| Settling to 90 % after clock start (us) | at most 10 | 1.86 / 1.76 | 4.94 / 3.64 | 1.28 / 1.24 | 5.54 / 4.01 | 2.58 / 2.24 | met |
+| Ripple, peak to peak (mV) | at most 60 | 9.3 / 10.3 | 9.9 / 10.8 | 11.1 / 22.2 | 9.8 / 10.9 | 11.3 / 11.6 | met |
+| Ripple with mismatch, 10 fixed seeds (mV) | at most 60 | 9.22 to 9.63, extracted | | | | | met |
+| Supply power (uW) | at most 400, tt | 342 / 244 | 277 / 200 | 483 / 380 | 278 / 201 | 282 / 205 | met |
+| Efficiency (%) | at least 35, tt | 39.1 / 55.9 | 41.9 / 59.9 | 30.8 / 39.6 | 41.9 / 59.8 | 42.0 / 59.3 | met |
 | Model against transistors (mV) | at most 150 | | | | | | not built |
 
-Before stage 1 had 10 pF a node, the load testbench refused its figures at sf, because the output
-still rose by 0.28 V over the last microsecond at 12 us. The design notes give the three attempts
-at that crossing. Supply power and efficiency are judged at tt only, and the other corners are given
-for reference. The simulated supply power depends on the simulator's step and does not converge
-(306, 288 and 263 uW at maximum steps of 1, 0.2 and 0.1 ns in a debug copy of the testbench, design
-notes), so those two figures carry about 10 % of uncertainty. Of the 288 uW at tt, the clock
-generator and drivers drew 240 uW through their strap (supply_logic_uw) and the stages 48 uW
-(supply_pump_uw).
+At slow, sf and fs the corner's own supply and temperature are those of the 1.62 V, -40 C row.
+The drawn core costs about 0.1 to 0.2 V of output, and its wiring draws about 100 uW more at tt,
+most of it through the logic strap, because nets inside the stages that are charged from pumped
+nodes cost two to three times their own switching power (design notes, pump core drawing).
+Supply power and efficiency are judged at tt only, and the other corners are given for reference.
+The simulated supply power depends on the simulator's step and does not converge (306, 288 and
+263 uW at maximum steps of 1, 0.2 and 0.1 ns in a debug copy of the testbench on the schematic,
+design notes), so those two figures carry about 10 % of uncertainty, and the extracted efficiency
+at tt has 4.1 points of margin. Of the 342 uW at tt, the clock generator and drivers drew 291 uW
+through their strap (supply_logic_uw) and the stages 52 uW (supply_pump_uw).
 
-The stress figures come from the same sign-off run, worst over the five corners, 0 and 20 uA and
-both temperature ends, except the row after EN falls, which runs at tt and 20 uA alone.
+The stress figures come from the same sign-off run on the extracted core, worst over the five
+corners, 0 and 20 uA and both temperature ends, except the row after EN falls, which runs at tt and
+20 uA alone. The extracted netlist is flat, and the devices are named here from its nets.
 
 | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Gate-source, gate-drain or gate-well voltage (V) | at most 5.5 | 4.67 | fast, -40 C, 20 uA | met |
-| Drain-source voltage (V) | at most 10.5 | 4.08 | fast, 125 C, no load | met |
-| Junction forward bias after EN falls at 8 us (V) | at most 0.3 | 0.84 | tt, 20 uA | missed, open |
-| Junction forward bias, whole run (V) | 0.3, no row yet | 1.39 | fast, -40 C, 20 uA | missed, open |
-| Junction forward bias in steady state (V) | 0.3, no row yet | 0.58 | fast, -40 C, 20 uA | missed, open |
-| Voltage across one MIM capacitor (V) | 5.0 kit model range | 3.95 | fast, -40 C, no load | inside |
-| Largest voltage on a core 01v8 device, core_v (V) | 1.95 kit model range | 2.80 | fast, 125 C, 20 uA | recorded, no limit |
+| Gate-source, gate-drain or gate-well voltage (V) | at most 5.5 | 4.59 | stage-3 well switch, fast, -40 C, 20 uA | met |
+| Drain-source voltage (V) | at most 10.5 | 3.94 | stage-1 gate pull-down, fast, -40 C, no load | met |
+| Junction forward bias after EN falls at 8 us (V) | at most 0.3 | 0.86 | stage-3 latch, tt, 20 uA | missed, open |
+| Junction forward bias, whole run (V) | 0.3, no row yet | 1.44 | stage-3 latch at start-up, fast, -40 C, no load | missed, open |
+| Junction forward bias in steady state (V) | 0.3, no row yet | 0.35 | stage-1 precharge drain, fast, -40 C, no load | missed, open |
+| Voltage across one MIM capacitor (V) | 5.0 kit model range | 3.93 | stage-1 balance capacitor, fast, -40 C, no load | inside |
+| Largest voltage on a core 01v8 device, core_v (V) | 1.95 kit model range | 2.51 | driver stack node at power-up, fast, 125 C, no load | recorded, no limit |
 
-The locked stress rows run at every corner, at 0 and 20 uA and at both temperature ends, in the
-sign-off run. At start-up the stage-3 level-shifter latch forward-biases by up to 1.39 V (fast,
--40 C, 20 uA), because the order ref < in < out that the wells rely on inverts, and the well
-selectors that would mend it failed their review (design review, findings 24 to 29). The core
-devices of the clock generator and drivers see up to 2.80 V (the source to body junction of a
-driver's starved delay device at fast, 125 C), against the kit's 1.95 V model range. In steady
-state that spike is ringing of the trapezoidal integration over one step, and at power-up the same
-node of every driver rises to about 2.6 V while VDD passes 0.8 V, in every integration setting and
-with one long nfet_01v8 alone, which points at the model (design notes). The lowest supply at which the pump starts, that is, lifts the output above its supply within 12 us
-at 20 uA, is 1.4 V at tt, 1.5 V at slow, sf and fs, and 1.3 V or less at fast (load testbench at
-1.3, 1.4 and 1.5 V, each corner at its own temperature and passives, schematic, commit e8c25b0). At
-one step less the output stays under 0.06 V. The stretch row at VDD 1.4 V was refused at tt, because the output still rose by
-0.11 V over its last microsecond. It had given 4.68 V in an earlier sign-off run, before the
-refusal was added.
+The locked stress rows run at every corner, at 0 and 20 uA and at both temperature ends. At
+start-up the stage-3 level-shifter latch forward-biases by up to 1.44 V, because the order ref < in
+< out that the wells rely on inverts, and the well selectors that would mend it failed their review
+(design review, findings 24 to 29). In steady state the follow capacitors keep every switched-well
+junction under 0.3 V on the schematic (0.28 V worst), but on the extraction the stage-1 precharge
+drain reaches 0.35 V. The core devices of the clock generator and drivers see up to 2.51 V here
+(2.80 V in the run on commit e8c25b0), against the kit's 1.95 V model range. In steady state such a
+spike is ringing of the trapezoidal integration over one step, and at power-up the stack node of
+every driver rises to about 2.6 V while VDD passes 0.8 V, in every integration setting and with one
+long nfet_01v8 alone, which points at the model (design notes). The lowest supply at which the
+pump starts, that is, lifts the output above its supply within 12 us at 20 uA, is 1.4 V at tt,
+1.5 V at slow, sf and fs, and 1.3 V or less at fast (load testbench at 1.3, 1.4 and 1.5 V, each
+corner at its own temperature and passives, schematic with estimated wire loads, commit e8c25b0).
+At one step less the output stays under 0.06 V. The stretch row at VDD 1.4 V was refused at tt on
+the extraction, because the output still rose by 0.10 V over its last microsecond.
+
+The drawn core covers 86674 um2 (LVS figure pump_core.area_um2). Its own configuration,
+signoff/pump_core.toml, passes DRC in the kit's KLayout deck and in Magic, LVS, and the core
+testbench at all five corners (extracted output 6.59 V at tt, 5.34 V at slow, 7.33 V at fast,
+5.09 V at sf and 5.82 V at fs, each after 4 us), and its planted fault is caught.
 
 When EN falls, both phases park low. Every precharge window opens and both transfer switches of
 each stage conduct back from its output, so the stages empty towards VDD through their own
-switches. With 20 uA the output falls from 6.77 V to 5.58 V within 100 ns and to 4.16 V within
-1 us, and the load then empties it at about 1 V/us, to 1.30 V 4 us after EN fell (stress run of the
+switches. With 20 uA the output falls from 6.70 V to 5.57 V within 100 ns and to 4.18 V within
+1 us, and the load then empties it at about 1 V/us, to 1.36 V 4 us after EN fell (stress run of the
 stop row in the same sign-off run). With no load it fell from 7.71 V to 5.04 V within 1 us and then
 held near 4.9 V (ff, 1.98 V, -40 C, `signoff sim` of the stress testbench before stage 1 took 10
-pF). Once the load has taken the output under n2, the stage-3 start-up PMOS forward-biases by
-0.84 V at tt, which is the stop row's miss in the table above.
+pF). Once the load has taken the output under n2, stage 3 forward-biases, by 0.86 V at its latch
+at tt on the extraction (0.84 V at its start-up PMOS on the schematic in the run on commit
+e8c25b0), which is the stop row's miss in the table above. A start-up bypass parked on while EN is
+low met that row on the schematic at tt (0.24 V) and is described in the design notes. It is not in
+the circuit yet.
 
 ### Block testbenches
 
@@ -177,12 +186,14 @@ over its last microsecond, checked every half microsecond from 3 us, and at 12 u
 The load testbench prints an error and no figure when the output still moves by more than 1 % over
 its last microsecond.
 
-One load run at tt (12 us of the whole pump, every node from 0 V) took 260 s of wall time on one
-thread of a lightly loaded machine (commit 7279702). The whole CI must stay under 200 CPU minutes
-and 30 minutes on 8 cores. The CI run on commit e8c25b0 took 41.7 minutes and 326 CPU minutes
-(user time) on 8 cores, with 26 load and 21 stress runs, so it is over both budgets, and this stands
-among the open items. Three quarters of a whole-pump run goes into evaluating the devices, most of
-which sit in the six drivers.
+The whole CI must stay under 200 CPU minutes and 30 minutes on 8 cores. The CI run on commit
+a418611 took 27.7 minutes and 208.5 CPU minutes (user time of the whole run, including every child
+process) on 8 cores, with 26 load and 21 stress runs on the extracted core, so it meets the time
+and misses the CPU budget by 4 %, which stands among the open items. The runs ended once settled,
+between 4.0 us (fast) and 9.5 us (sf), except the stretch run at 1.4 V and the stop run, which go
+to 12 us. One load run at tt on the extracted core took 158 s of user time (4.5 us simulated,
+debug run before the follow capacitors), against 129 s on the schematic. Three quarters of a
+whole-pump run goes into evaluating the devices, most of which sit in the six drivers.
 
 `make crossings` and `make offsets` are not part of CI.
 
