@@ -678,6 +678,12 @@ Whole-pump runs went on long after settling
    1.39 V of forward bias and 0.58 V in steady state at 20 uA, and 3.94 V across a MIM with no load,
    within 12 mV of the worst figures of the 12 us runs, which came from the same two cases.
 
+   With the runs ending once settled, and the load and stress rows on the extracted core, the CI
+   run on commit a418611 took 27.7 minutes and 208.5 CPU minutes on 8 cores, 4 % over the CPU
+   budget. Its 47 whole-pump runs simulated 273.5 us in all. The stretch run at 1.4 V and the stop
+   run take 12 us each, and at slow, sf and fs the corner's own rows and the 1.62 V, -40 C row of
+   vout_worst repeat the same conditions in separate runs, 24 us together.
+
 No current to read at the top cell's supply pin
    The clock generator, drivers and stages shared the one VDD pin of the top cell, and ngspice
    reports no current at a node inside a subcircuit, so the supply power could not be split. The
