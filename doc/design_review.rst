@@ -166,8 +166,11 @@ No requirement was eased.
      - Breaks the no-forward-bias requirement at every start and stop.
      - Both phases park low while EN is low, so the chain empties back through its own switches,
        and each transfer switch sits in a well at the higher of its nodes. After EN falls the worst
-       junction is 0.84 V at tt (the stage-3 start-up PMOS) and 0.40 V at ff, no load. The well
-       selectors of the latch and the p-wells failed review (findings 24 to 29). Listed open.
+       junction is 0.84 V at tt (the stage-3 start-up PMOS) and 0.40 V at ff, no load, and 0.86 V at
+       the stage-3 latch on the extracted core. The well selectors of the latch and the p-wells
+       failed review (findings 24 to 29). A start-up bypass parked on while EN is low met the stop
+       row at tt on the schematic (0.24 V) but is not drawn or run at the other corners, so it is
+       not in the circuit (design notes, form B). Listed open.
      - Row stop_forward. Row forward_v of the stress testbench, once the selectors hold.
    * - 16
      - In steady state the clock generator's squaring node dips 0.60 V below ground every cycle, and
