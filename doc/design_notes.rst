@@ -653,10 +653,11 @@ Whole-pump runs went on long after settling
    Every load and stress run simulated 12 us, long enough for sf, although tt and fast settle in
    under 2 us. The 47 whole-pump runs of a sign-off took 326 CPU minutes and 41.7 minutes on 8 cores
    (CI run on commit e8c25b0), over the 200 CPU minutes and 30 minutes that CI may take. The load
-   and stress testbenches now pause every half microsecond from 3 us and end the run once the output
-   averaged over the last clock period differs from its average over the first period of the last
-   microsecond by at most 0.2 %. A run that never settles goes on to 12 us, where the load
-   testbench's 1 % refusal still applies. A run with EN falling inside it always goes to 12 us.
+   and stress testbenches now pause every half microsecond from 3 us and end the run once the
+   output averaged over the last clock period differs from its average over the first period of
+   the last microsecond by at most 0.2 %. A run that never settles goes on to 12 us, where the load
+   testbench's 1 % refusal still applies. A run with EN falling inside it goes on to 4 us after
+   the fall.
 
    For an output that settles exponentially with a time constant of 1 to 3 us, the 0.2 % stop leaves
    at most 0.3 to 0.7 % of the output still to come, 20 to 45 mV here. The same corners gave
@@ -682,7 +683,9 @@ Whole-pump runs went on long after settling
    run on commit a418611 took 27.7 minutes and 208.5 CPU minutes on 8 cores, 4 % over the CPU
    budget. Its 47 whole-pump runs simulated 273.5 us in all. The stretch run at 1.4 V and the stop
    run take 12 us each, and at slow, sf and fs the corner's own rows and the 1.62 V, -40 C row of
-   vout_worst repeat the same conditions in separate runs, 24 us together.
+   vout_worst repeat the same conditions in separate runs, 24 us together. The pause now comes
+   every quarter microsecond, and EN falls at 5 us in the stop row instead of 8 us, so that run ends
+   at 9 us. tt has settled by 4.5 us, so the stop case is unchanged.
 
 No current to read at the top cell's supply pin
    The clock generator, drivers and stages shared the one VDD pin of the top cell, and ngspice

@@ -101,7 +101,7 @@ findings 24 to 29.
      - Breaks the no-forward-bias requirement after every stop.
      - Not fixed yet. A channel path from each pump node to its stage node while EN is low is the
        candidate, within the stress limits.
-     - Row stop_forward of the project's configuration (stress testbench with EN falling at 8 us,
+     - Row stop_forward of the project's configuration (stress testbench with EN falling at 5 us,
        20 uA, tt, at most 0.3 V), open in signoff/pending until the fix lands.
 
 Corners, forward bias and the drawn core

@@ -1,6 +1,7 @@
 * supply, clock and load of the whole pump, shared by the pump testbenches
 
-.param tstop=12u
+* a run with EN falling inside it ends 4 us after the fall
+.param tstop={min(12e-6, enable_off + 4e-6)}
 .param clock_period=50n clock_edge=1n
 
 * supply ramps in 10 ns, every node starts at 0 V

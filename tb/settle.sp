@@ -2,7 +2,7 @@
 
 .csparam stop_s={tstop}
 
-* The run pauses every half microsecond from 3 us and ends once vout has moved by no more than 0.2 %
+* The run pauses every quarter microsecond from 3 us and ends once vout has moved by no more than 0.2 %
 * over the last microsecond, or at tstop. end_s is where the run ended, settled or not.
 .control
 let check_ns = 3000
@@ -22,7 +22,7 @@ while check_ns < stop_ns
     let settled = 1
     break
   end
-  let check_ns = check_ns + 500
+  let check_ns = check_ns + 250
   delete all
   let check_s = check_ns*1e-9
   if check_ns < stop_ns

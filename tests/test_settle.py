@@ -21,10 +21,10 @@ def run(tmp_path, source, tstop="12u"):
 
 def test_exponential_stops_at_its_known_time(tmp_path):
     # 1 V through 1 us: the averages over the first and last 50 ns of the last microsecond, 0.95 us apart,
-    # differ by 1.63 e^-t, under 0.2 % of the output from 6.70 us, so the check at 7.0 us ends the run
+    # differ by 1.63 e^-t, under 0.2 % of the output from 6.70 us, so the check at 6.75 us ends the run
     found = run(tmp_path, "vstep source 0 1\nrcharge source vout 1k\ncvout vout 0 1n")
-    assert found["run_us"] == pytest.approx(7.0)
-    assert found["last_us"] == pytest.approx(7.0, abs=0.002)
+    assert found["run_us"] == pytest.approx(6.75)
+    assert found["last_us"] == pytest.approx(6.75, abs=0.002)
 
 
 def test_slower_exponential_runs_longer(tmp_path):

@@ -182,7 +182,8 @@ through the 1 ohm supply strap of the clock generator and the six drivers, so it
 charge they move through the pump capacitors' bottom plates, their own switching and the strap's
 loss. supply_pump_uw is the rest, drawn by stage 1's input, stage 2's gate-drive reference and the
 wells. The load and stress testbenches end a run once the output has moved by no more than 0.2 %
-over its last microsecond, checked every half microsecond from 3 us, and at 12 us at the latest.
+over its last microsecond, checked every quarter microsecond from 3 us, and at 12 us at the latest. A run in
+which EN falls ends 4 us after the fall.
 The load testbench prints an error and no figure when the output still moves by more than 1 % over
 its last microsecond.
 
