@@ -685,7 +685,9 @@ Whole-pump runs went on long after settling
    run take 12 us each, and at slow, sf and fs the corner's own rows and the 1.62 V, -40 C row of
    vout_worst repeat the same conditions in separate runs, 24 us together. The pause now comes
    every quarter microsecond, and EN falls at 5 us in the stop row instead of 8 us, so that run ends
-   at 9 us. tt has settled by 4.5 us, so the stop case is unchanged.
+   at 9 us. tt has settled by 4.5 us, so the stop case is unchanged. The CI run on commit e5b6705
+   then took 26.3 minutes and 193.0 CPU minutes, inside both budgets, with 267 us of whole-pump
+   simulation and the same figures as before within 0.4 mV of ripple and 0.01 V of output.
 
 No current to read at the top cell's supply pin
    The clock generator, drivers and stages shared the one VDD pin of the top cell, and ngspice

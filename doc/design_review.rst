@@ -144,7 +144,8 @@ No requirement was eased.
      - Binding rows read on a ramp.
      - The load testbench prints an error and no figure while its output moves by more than 1 % over
        the last microsecond. The load and stress runs end once the output moves by no more than
-       0.2 % over the last microsecond, at 12 us at the latest, which sf reaches at 9.5 us.
+       0.2 % over the last microsecond, at 12 us at the latest, which sf reaches at 9.5 us. The
+       whole CI then takes 26.3 minutes and 193 CPU minutes on 8 cores.
      - Rows function, settling and ripple at every corner.
    * - 14
      - At sf the stage steps at 20 uA were 1.38, 1.28 and 1.08 V, the output 5.00 V still rising at

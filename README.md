@@ -33,7 +33,7 @@ under the 1.98 V corner of the supply range.
 
 ## Results
 
-The extracted figures come from the `signoff run` of CI on commit a418611, made in a clean clone
+The extracted figures come from the `signoff run` of CI on commit e5b6705, made in a clean clone
 with an empty HOME. There the load and stress rows simulate Magic's extraction of the drawn pump
 core (capacitance only) with the clock generator and drivers as schematics. The schematic figures
 come from `signoff sim --schematic` of the load testbench at every corner on commit e074ce1, the
@@ -48,10 +48,10 @@ low R and C. Fast is ff, 1.98 V, 125 C with high R and C. The crossings sf and f
 | Output at VDD 1.62 V, 125 C (V) | at least 4.6 | 5.91 / 6.03 | 5.81 / 5.97 | 5.99 / 6.09 | 5.86 / 5.99 | 5.87 / 6.00 | met |
 | Output at VDD 1.62 V, -40 C (V) | at least 4.6 | 5.95 / 6.08 | as above | 6.03 / 6.13 | as above | as above | met |
 | Settling to 90 % after clock start (us) | at most 10 | 1.86 / 1.76 | 4.94 / 3.64 | 1.28 / 1.24 | 5.54 / 4.01 | 2.58 / 2.24 | met |
-| Ripple, peak to peak (mV) | at most 60 | 9.3 / 10.3 | 9.9 / 10.8 | 11.1 / 22.2 | 9.8 / 10.9 | 11.3 / 11.6 | met |
+| Ripple, peak to peak (mV) | at most 60 | 9.3 / 10.3 | 9.5 / 10.8 | 11.3 / 22.2 | 9.8 / 10.9 | 11.3 / 11.6 | met |
 | Ripple with mismatch, 10 fixed seeds (mV) | at most 60 | 9.22 to 9.63, extracted | | | | | met |
-| Supply power (uW) | at most 400, tt | 342 / 244 | 277 / 200 | 483 / 380 | 278 / 201 | 282 / 205 | met |
-| Efficiency (%) | at least 35, tt | 39.1 / 55.9 | 41.9 / 59.9 | 30.8 / 39.6 | 41.9 / 59.8 | 42.0 / 59.3 | met |
+| Supply power (uW) | at most 400, tt | 342 / 244 | 278 / 200 | 484 / 380 | 278 / 201 | 282 / 205 | met |
+| Efficiency (%) | at least 35, tt | 39.1 / 55.9 | 41.9 / 59.9 | 30.7 / 39.6 | 41.9 / 59.8 | 42.0 / 59.3 | met |
 | Model against transistors (mV) | at most 150 | | | | | | not built |
 
 At slow, sf and fs the corner's own supply and temperature are those of the 1.62 V, -40 C row.
@@ -73,9 +73,9 @@ corners, 0 and 20 uA and both temperature ends, except the row after EN falls, w
 |---|---|---|---|---|
 | Gate-source, gate-drain or gate-well voltage (V) | at most 5.5 | 4.59 | stage-3 well switch, fast, -40 C, 20 uA | met |
 | Drain-source voltage (V) | at most 10.5 | 3.94 | stage-1 gate pull-down, fast, -40 C, no load | met |
-| Junction forward bias after EN falls at 8 us (V) | at most 0.3 | 0.86 | stage-3 latch, tt, 20 uA | missed, open |
+| Junction forward bias after EN falls at 5 us (V) | at most 0.3 | 0.86 | stage-3 latch, tt, 20 uA | missed, open |
 | Junction forward bias, whole run (V) | 0.3, no row yet | 1.44 | stage-3 latch at start-up, fast, -40 C, no load | missed, open |
-| Junction forward bias in steady state (V) | 0.3, no row yet | 0.35 | stage-1 precharge drain, fast, -40 C, no load | missed, open |
+| Junction forward bias in steady state (V) | 0.3, no row yet | 0.35 | gate logic of a driver, slow, -40 C, no load; 0.35 V at the stage-1 precharge drain, fast, -40 C, no load, in the run on commit a418611 | missed, open |
 | Voltage across one MIM capacitor (V) | 5.0 kit model range | 3.93 | stage-1 balance capacitor, fast, -40 C, no load | inside |
 | Largest voltage on a core 01v8 device, core_v (V) | 1.95 kit model range | 2.51 | driver stack node at power-up, fast, 125 C, no load | recorded, no limit |
 
@@ -84,8 +84,8 @@ start-up the stage-3 level-shifter latch forward-biases by up to 1.44 V, because
 < out that the wells rely on inverts, and the well selectors that would mend it failed their review
 (design review, findings 24 to 29). In steady state the follow capacitors keep every switched-well
 junction under 0.3 V on the schematic (0.28 V worst), but on the extraction the stage-1 precharge
-drain reaches 0.35 V. The core devices of the clock generator and drivers see up to 2.51 V here
-(2.80 V in the run on commit e8c25b0), against the kit's 1.95 V model range. In steady state such a
+drain reached 0.35 V in the run on commit a418611, and a driver's gate logic reaches 0.35 V. The core devices of the clock generator and drivers see up to 2.51 V here
+(2.80 V in the run on commit e8c25b0 on the schematic), against the kit's 1.95 V model range. In steady state such a
 spike is ringing of the trapezoidal integration over one step, and at power-up the stack node of
 every driver rises to about 2.6 V while VDD passes 0.8 V, in every integration setting and with one
 long nfet_01v8 alone, which points at the model (design notes). The lowest supply at which the
@@ -93,7 +93,7 @@ pump starts, that is, lifts the output above its supply within 12 us at 20 uA, i
 1.5 V at slow, sf and fs, and 1.3 V or less at fast (load testbench at 1.3, 1.4 and 1.5 V, each
 corner at its own temperature and passives, schematic with estimated wire loads, commit e8c25b0).
 At one step less the output stays under 0.06 V. The stretch row at VDD 1.4 V was refused at tt on
-the extraction, because the output still rose by 0.10 V over its last microsecond.
+the extraction, because the output still rose by 0.12 V over its last microsecond.
 
 The drawn core covers 86674 um2 (LVS figure pump_core.area_um2). Its own configuration,
 signoff/pump_core.toml, passes DRC in the kit's KLayout deck and in Magic, LVS, and the core
@@ -188,13 +188,13 @@ The load testbench prints an error and no figure when the output still moves by 
 its last microsecond.
 
 The whole CI must stay under 200 CPU minutes and 30 minutes on 8 cores. The CI run on commit
-a418611 took 27.7 minutes and 208.5 CPU minutes (user time of the whole run, including every child
-process) on 8 cores, with 26 load and 21 stress runs on the extracted core, so it meets the time
-and misses the CPU budget by 4 %, which stands among the open items. The runs ended once settled,
-between 4.0 us (fast) and 9.5 us (sf), except the stretch run at 1.4 V and the stop run, which go
-to 12 us. One load run at tt on the extracted core took 158 s of user time (4.5 us simulated,
-debug run before the follow capacitors), against 129 s on the schematic. Three quarters of a
-whole-pump run goes into evaluating the devices, most of which sit in the six drivers.
+e5b6705 took 26.3 minutes and 193.0 CPU minutes (user time of the whole run, including every child
+process) on 8 cores, with 26 load and 21 stress runs on the extracted core, so it meets both. The
+runs ended once settled, between 3.5 us (fast) and 9.5 us (sf), except the stretch run at 1.4 V,
+which goes to 12 us, and the stop run, which ends 4 us after EN falls at 5 us. One load run at tt
+on the extracted core took 158 s of user time (4.5 us simulated, debug run before the follow
+capacitors), against 129 s on the schematic. Three quarters of a whole-pump run goes into
+evaluating the devices, most of which sit in the six drivers.
 
 `make crossings` and `make offsets` are not part of CI.
 
