@@ -3,17 +3,9 @@
 .param enable_on=20n
 .include clock_bench.sp
 
-* driver under test, with its supply, plate load and enable load each through an ammeter
-vdriver vdd driver_supply 0
-xdut q1 plate e driver_supply 0 pump_driver
-vplate plate load 0
+* plate load, bottom-plate parasitic estimated
 xcap node load pump_cap
-* pump node held by 1 nF, the stiffest node a plate can see
-cnode node 0 1n
-* bottom-plate parasitic, estimated
 cbottom load 0 75f
-venable_load e enable_load 0
-cenable enable_load 0 150f
 
 .include driver_window.sp
 

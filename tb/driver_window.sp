@@ -1,4 +1,14 @@
-* enable window of the driver under test against its plate, shared by the driver testbenches
+* driver under test and its enable window against the plate, shared by the driver testbenches
+* the including deck places the pump capacitors from node to load and the bottom-plate estimate
+
+* driver under test, with its supply, plate load and enable load each through an ammeter
+vdriver vdd driver_supply 0
+xdut q1 plate e driver_supply 0 pump_driver
+vplate plate load 0
+* pump node held by 1 nF, the stiffest node a plate can see
+cnode node 0 1n
+venable_load e enable_load 0
+cenable enable_load 0 150f
 
 .ic v(node)=0 v(node1b)=0 v(node1c)=0 v(node2a)=0 v(node2b)=0 v(node2c)=0
 .save v(q1) v(plate) v(e) i(vdriver) i(vplate) i(venable_load)
