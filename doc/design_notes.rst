@@ -1274,3 +1274,64 @@ Stage-1 level shifter did not flip at slow on the extraction
    rises at slow and sf, so the 0.13 V left at sf above the row's 4.6 V is not a settled figure.
    The whole pump at sf, which runs until the output has settled, reaches 5.83 V on the extraction
    (above).
+
+Pump model
+----------
+
+pump/model.py holds the model and pump/stages.py the stage runs it is fitted to. Each stage is a
+swing VDD/(1 + alpha) less the charge its pump capacitors pass times sqrt(R_ssl^2 + R_fsl^2), with
+R_ssl = 1/(2fC) and R_fsl = rho/Vov(drive - Vt), where Vov is a smooth overdrive that turns
+exponential under threshold and the drive of stages 2 and 3 is the step of the stage below. Stage 1
+runs alone into a sink at 10 to 50 uA, with a transfer-sized PFET as a diode at 0.1 uA a square
+for the threshold. Stages 2 and 3 run together into the 20 pF load over the same settled
+staircase as the whole pump, fed at n1 by a stand-in for stage 1 as its run fitted it: the fitted
+swing behind the fitted output resistance, with one 10 pF pump capacitor of a path behind half the
+fitted switch resistance. Each run drives its plates and enables from the clock generator and its
+own two drivers, and parks the other stages with their plates low and their precharge windows
+closed by one enable pulse. The model testbench then runs the whole pump over the staircase 20, 0,
+10, 30 and 40 uA, each level held until the output moves by no more than 0.2 % over a microsecond,
+and compares the settled output at each load.
+
+Stage runs on a stiff source read every step high
+   With stages 1, 2 and 3 each run alone at a stiff forced input and reference, the sum of the
+   steps lay 20 mV over the whole pump at tt at no load and 90 mV over it at 40 uA (signoff sim of
+   the first model testbench, tt, extracted core). The precharge window of a stage draws its whole
+   half-period charge from the node below in about 12 ns, and on a stiff source that node does not
+   fall. A forced node was then fed through the charge-transfer resistance of the stage below onto
+   one of its pump capacitors. That left tt within 82 mV, but a two-dimensional grid of loads and
+   drives on that source, with one threshold for all stages, still predicted 5.38 V at slow and
+   40 uA where the whole pump gives 4.56 V.
+
+The pump collapses at 40 uA at slow and sf
+   At slow and 40 uA the whole pump settles at 4.54 V with steps of 1.45, 1.08 and 0.39 V
+   (n1 3.07 V, n2 4.15 V), both from a cold start at 40 uA and after a step from 30 uA, the cold
+   start still rising by about 0.1 % a microsecond at 16 us (debug copies of the whole pump at
+   slow, extracted core, 24 us). The gate drive of stage 3 is then the 1.08 V step of stage 2,
+   under the 1.12 V threshold of the switch diode, so stage 3 passes its charge in weak inversion.
+   Stages 2 and 3 run together with n1 held at the pump's 3.07 V through 2.5 kohm onto 10 pF gave
+   steps of 1.31 and 0.78 V and 5.16 V, so the collapse does not come from the level of n1. With
+   2 kohm more between that capacitor and n1, standing for the transfer switch of stage 1 through
+   which the pump node is seen inside the window, the same run gave 1.14 and 0.37 V and 4.50 V. How
+   deep n1 falls inside the precharge window of stage 2 therefore decides whether stage 3 keeps
+   pumping at 40 uA, and the stage runs use that stand-in and run stages 2 and 3 together.
+
+A shared threshold put the knee at the wrong drive
+   With the diode's threshold for all three stages the model gave 4.81 V at slow and 40 uA against
+   4.56 V (signoff sim of the model testbench, slow, extracted core), because the collapse sits
+   on the knee of the switch term. Stages 2 and 3, whose drive moves along their run, now fit
+   their own threshold within 0.3 V of the diode's (1.35 and 1.07 V at slow against 1.12 V), which
+   brought the model to within 82 mV at slow and 58 mV at sf from the same stage runs. At tt,
+   fast and fs the drive of stages 2 and 3 hardly moves, so their threshold is not defined by the
+   runs and sits at the edge of the search; it only matters where the model is taken to another
+   supply.
+
+What the model leaves out
+   The model is fitted at each corner's own supply, temperature and clock, and solved as a chain
+   of steady steps. It does not give settling, the start-up, EN low, any forward bias, or
+   mismatch. The charge that stages 2 and 3 take for their gates and latches is folded into their
+   resistance against the load, and reverse charge into alpha. The ripple is a line in the load
+   fitted to the stage 2 and 3 run, whose stand-in for stage 1 carries no ripple of its own; at
+   fast that run gives 21.5 mV at 20 uA where the whole pump gives 11.3 mV, while at the other
+   corners the two agree within 1 mV. Taken to other supplies and clocks, the model scales the gate
+   and driver charge with f VDD, and its error grows as the supply falls towards the knee, where a
+   few millivolts of step decide whether stage 3 pumps at all.

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had only the specification and
 the plan. Each finding below is a case that the plan, as first written, failed. The plan was changed
 for every one of them and no requirement was eased. A later review of the plan added findings 9 and
-10, a review of the next phase added findings 11 to 23, and a review of the node-order change added
-findings 24 to 29.
+10, a review of the next phase added findings 11 to 23, a review of the node-order change added
+findings 24 to 29, and the comparison of the pump model with the whole pump added findings 30 to 32.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +44,8 @@ findings 24 to 29.
      - Pump capacitance raised to 5 pF a node. Switches sized from the switch table at a drive of
        one step at the slow corner. The model takes each stage's input and reference from the stage
        below.
-     - Rows vout_worst and settling at the slow corner. The model row at 40 uA is not built yet.
+     - Rows vout_worst_hot, vout_worst_cold and settling at the slow corner. Row model_vout at every
+       corner, whose sweep reaches 40 uA, where the pump falls to 4.56 V at slow and 4.42 V at sf.
    * - 4
      - The pull-down p-wells sat in a deep n-well tied to the stage output. At start-up and after
        the pump stops the output lies below the p-well, so the p-well to deep n-well junction
@@ -90,10 +91,10 @@ findings 24 to 29.
        of 0.3 pF instead of 0.12 pF would add about 70 uW, taking efficiency to about 32 % while the
        schematic still reports 39 %.
      - A binding row judged on the wrong netlist.
-     - The drawn stages, capacitors and transfer pairs will get their own configuration of kind
-       analog (DRC, LVS, extraction), and the load and stress rows will run on the extracted netlist
-       with the schematic clock generator and drivers.
-     - Listed open in signoff/pending until the layout exists.
+     - The drawn stages, capacitors and transfer pairs have their own configuration of kind analog
+       (DRC, LVS, extraction), and the load and stress rows run on the extracted netlist with the
+       schematic clock generator and drivers.
+     - Configuration of the pump core. Every load and stress row on the extracted core.
    * - 10
      - When EN falls under load both plates park high, both transfer switches turn off and the output
        is pulled down by the load at up to 1 V/us. The stage-3 pump nodes stay up, and within about
@@ -102,7 +103,7 @@ findings 24 to 29.
      - Not fixed yet. A channel path from each pump node to its stage node while EN is low is the
        candidate, within the stress limits.
      - Row stop_forward of the project's configuration (stress testbench with EN falling at 5 us,
-       20 uA, tt, at most 0.3 V), open in signoff/pending until the fix lands.
+       20 uA, every corner, at most 0.3 V), open in signoff/pending until the fix lands.
 
 Corners, forward bias and the drawn core
 ----------------------------------------
@@ -172,7 +173,8 @@ No requirement was eased.
        failed review (findings 24 to 29). A start-up bypass parked on while EN is low met the stop
        row at tt on the schematic (0.24 V) but is not drawn or run at the other corners, so it is
        not in the circuit (design notes, form B). Listed open.
-     - Row stop_forward. Row forward_v of the stress testbench, once the selectors hold.
+     - Rows stop_forward and forward_v at every corner, both missed and open: 0.67 to 0.99 V after
+       EN falls and 1.06 to 1.43 V at start-up, each at the stage-3 latch.
    * - 16
      - In steady state the clock generator's squaring node dips 0.60 V below ground every cycle, and
        VDD forward-biases the stage-1 switched well by 0.26 V at tt, 0.04 V from the budget before
@@ -186,7 +188,7 @@ No requirement was eased.
        node brings every switched-well junction under 0.3 V in steady state at every corner run
        (worst 0.28 V, sf). The worst steady junction of the whole pump is then 0.28 to 0.37 V in the
        level-shifter latches and the drivers' gate logic. Listed open.
-     - Row forward_v of the stress testbench.
+     - Row forward_v at every corner, whose worst is the start-up case of finding 15.
    * - 17
      - The middles of the series capacitor pairs have no DC path. On silicon their level is set by
        process charging and leakage, so a MIM may see more than the 5.0 V of the kit's model range.
@@ -303,3 +305,43 @@ The same review found the collapse on EN low sound with every part in place: aft
 junction exceeded 0.26 V and no gate 3.86 V, and the output fell from 6.49 to 3.15 V in 2 us (tt, 20
 uA). Both phases rose together when EN rose, and pumping resumed. Only the parked-low phases and the
 transfer-well selectors are built. The design notes give what they do alone.
+
+Pump model
+----------
+
+The model was built against the whole pump on the extracted core. Its stage runs first failed the
+chain in the two cases below, each found by comparing the model with the whole pump over its load
+sweep at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - Each stage run alone on a stiff source read its step 20 to 90 mV high against the whole pump
+       at tt, because the node below does not fall while the window draws its charge.
+     - Model error grows with the load.
+     - A forced node is fed as the stage below feeds it, through its output resistance onto one
+       pump capacitor of a path.
+     - Row model_vout at every corner.
+   * - 31
+     - At slow and sf the whole pump collapses at 40 uA (4.54 V at slow, steps 1.45, 1.08 and
+       0.39 V), while stages 2 and 3 run on a source at the pump's own n1 level stay at 5.16 V. The
+       collapse needs n1 to fall inside the stage-2 window as it does behind the transfer switch of
+       stage 1.
+     - Model error of 0.25 to 1.2 V at 40 uA at slow and sf.
+     - Stages 2 and 3 run together on a stand-in for stage 1 with its pump capacitor behind half
+       its switch resistance, and fit their own switch thresholds.
+     - Row model_vout at slow and sf.
+   * - 32
+     - A model refitted from a faulty stage tracks the fault, so the model's agreement with the
+       transistors cannot catch a slip inside a stage.
+     - A circuit slip that the model row cannot see.
+     - The planted fault transfer_gate ties one stage's transfer switch gate to the stage output in
+       the drawing and the schematic alike, and is aimed at the fitted stage step at 20 uA.
+     - Row stage_step at slow and sf. Fault transfer_gate.

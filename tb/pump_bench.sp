@@ -1,7 +1,8 @@
 * supply, clock and load of the whole pump, shared by the pump testbenches
 
-* a run with EN falling inside it ends 4 us after the fall
-.param tstop={min(12e-6, enable_off + 4e-6)}
+* a run ends at run_limit, or 4 us after EN falls inside it
+.param run_limit=12e-6
+.param tstop={min(run_limit, enable_off + 4e-6)}
 .param clock_period=50n clock_edge=1n
 
 * supply ramps in 10 ns, every node starts at 0 V
