@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 CROSSINGS := fast_low_supply,sf_hot,fs_hot,slow_high_rc,fast_low_rc
 
-.PHONY: load test unit signoff layout picture tables blocks offsets crossings clean
+.PHONY: load test unit signoff layout picture tables blocks offsets crossings datasheet records clean
 
 # the main job: the whole pump at one corner, without the mismatch samples
 # the pump core is simulated from its extraction, so its GDS is drawn first
@@ -45,3 +45,16 @@ crossings:
 
 clean:
 	rm -rf build
+
+# datasheet curves and characteristics table from a sign-off run of the pump
+# RUN_NAME names the run in the documents, for example RUN_NAME="CI run on commit abc1234"
+RUN ?= build/signoff/pump
+RUN_NAME ?=
+datasheet:
+	python3 doc/plots.py $(RUN) $(if $(RUN_NAME),--run "$(RUN_NAME)")
+
+# model records over load, supply and clock at the five corners, outside CI
+# a failed corner does not stop the target, so that doc/records.py records it and then fails
+records: layout
+	-signoff sim tb/records.toml records --corner tt,slow,fast,sf,fs -j 3 --out build/records
+	python3 doc/records.py build/records

@@ -107,18 +107,27 @@ def write_table(path, levels, points):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def main():
-    header, cells, folder, vdd, temperature = stages.environment()
-    result = stages.characterise(header, cells, folder, vdd, temperature)
-    stages.report(result, vdd)
-    pump = result.pump
+def staircase(header, cells, folder, pump, vdd):
+    """Run the whole pump over the staircase, write its files, and compare it with the model.
 
+    Returns (largest error, [Level], [Operating of the model at each level]).
+    """
     log = spice.run(deck(header, cells), folder, "staircase")
     waves, ends = spice.read_raw(Path(folder) / "staircase.raw"), stages.level_ends(log)
     levels = measure(waves, ends)
     write_waves(folder, waves, ends)
     error, points = compare(pump, levels, vdd)
     write_table(Path(folder) / "staircase.csv", levels, points)
+    return error, levels, points
+
+
+def main():
+    header, cells, folder, vdd, temperature = stages.environment()
+    result = stages.characterise(header, cells, folder, vdd, temperature)
+    stages.report(result, vdd)
+    pump = result.pump
+
+    error, levels, points = staircase(header, cells, folder, pump, vdd)
     for level, point in zip(levels, points):
         print(f"# {level.current * 1e6:2.0f} uA: transistors {level.vout_v:.4f} V to {level.end_s * 1e6:.2f} us"
               f"{'' if level.settled else ' (not settled)'}, model {point.vout_v:.4f} V, "
