@@ -1335,3 +1335,18 @@ What the model leaves out
    corners the two agree within 1 mV. Taken to other supplies and clocks, the model scales the gate
    and driver charge with f VDD, and its error grows as the supply falls towards the knee, where a
    few millivolts of step decide whether stage 3 pumps at all.
+
+Planted fault on a stage's transfer gate
+   The fault transfer_gate ties the gate of the path-a transfer switch of stage 3 to VOUT, in the
+   drawing and the schematic alike, so that switch opens only a threshold below a3 and nearly all
+   of the stage's charge passes through path b. In the run of stages 2 and 3 the stage-3 step at
+   20 uA falls from 1.30 V to 0.36 V at slow and 0.29 V at sf, and at 40 uA the stage stops pumping
+   and its output falls under its input (signoff sim of the stages testbench on a faulted copy,
+   extracted core). The fit of a stage therefore takes only the loads at which it still lifts its
+   output, since the model does not describe a load carried by the start-up device, and the fitted
+   step at 20 uA falls to 0.62 V at slow and 0.56 V at sf against the 1.25 V of the row stage_step
+   (the same runs refitted, against 1.31 V clean). The model refitted from a faulty stage follows
+   it, so its agreement with the transistors would hardly move, which is why the fault is aimed at
+   the fitted step. A fault in stage 1 or 2 drags down the node above and collapses the stages over
+   it as well, and was not kept.
+

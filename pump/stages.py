@@ -253,16 +253,24 @@ def characterise(header, cells, folder, vdd, temperature):
     return fit(first, upper, [settled for _, settled in ends], threshold, vdd, temperature)
 
 
+def pumping(points):
+    """The points at which a stage still lifts its output over its input.
+
+    A stage that has stopped pumping passes its load through its start-up device instead, which the
+    model does not describe, so those loads are left to the stage's fit at the loads below.
+    """
+    return [point for point in points if point[2] > 0]
+
+
 def fit(first, upper, settled, threshold, vdd, temperature):
     """The model fitted to the figures of both stage runs."""
     stage_1, loss_1 = fit_first(first, vdd, threshold, temperature)
     loads = [level.load_a for level in upper]
-    stage_2 = model.fit_stage(model.CAPACITANCE[1], vdd, temperature,
-                              [(level.load_a, level.n1_v - vdd, level.n2_v - level.n1_v) for level in upper],
-                              threshold, fit_threshold=True)
-    stage_3 = model.fit_stage(model.CAPACITANCE[2], vdd, temperature,
-                              [(level.load_a, level.n2_v - level.n1_v, level.vout_v - level.n2_v) for level in upper],
-                              threshold, fit_threshold=True)
+    stage_2 = model.fit_stage(model.CAPACITANCE[1], vdd, temperature, pumping(
+        [(level.load_a, level.n1_v - vdd, level.n2_v - level.n1_v) for level in upper]), threshold, fit_threshold=True)
+    stage_3 = model.fit_stage(model.CAPACITANCE[2], vdd, temperature, pumping(
+        [(level.load_a, level.n2_v - level.n1_v, level.vout_v - level.n2_v) for level in upper]), threshold,
+        fit_threshold=True)
     outputs = [row[0] for row in first]
     ripple_line = model.Line.fit(loads, [level.ripple_v for level in upper])
     if ripple_line.slope <= 0:

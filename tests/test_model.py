@@ -142,3 +142,10 @@ def test_compare_takes_the_largest_difference_either_way(order):
               for index, load in ((index, (0.0, 20e-6)[index]) for index in order)]
     error, _ = model_bench.compare(pump, levels, 1.8)
     assert error == pytest.approx(0.08)
+
+
+def test_fit_leaves_out_loads_where_a_stage_stopped_pumping():
+    points = [(0.0, 1.5, 1.5), (1e-5, 1.49, 1.1), (2e-5, 1.4, 0.36), (4e-5, 1.17, -0.53)]
+    assert stages.pumping(points) == points[:3]
+    with pytest.raises(model.ModelError):
+        model.fit_stage(5e-12, 1.62, -40.0, stages.pumping(points[2:]), 1.1)
