@@ -1,7 +1,6 @@
 """Model records over load, supply and clock, from a signoff sim run of tb/records.toml (make records)."""
 
 import argparse
-import csv
 import math
 import subprocess
 import sys
@@ -17,6 +16,9 @@ from matplotlib.lines import Line2D  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from pump import records as bench  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "doc"))
+from plots import DataError, number, read_csv  # noqa: E402
 
 DOC = ROOT / "doc"
 LIMITS = ROOT / "signoff" / "pump.limits.toml"
@@ -44,36 +46,9 @@ SUPPLY_ROWS_V = (1.40, 1.50, 1.62, 1.80, 1.98)
 CLOCK_ROWS_MHZ = (10, 16, 20, 24, 30)
 
 
-class DataError(Exception):
-    pass
-
-
-# reading
-
-def number(text, place):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise DataError(f"{place}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise DataError(f"{place}: {text!r} is not a finite number")
-    return value
-
-
 def read_rows(path, columns):
     """[(line, {column: text})] of a CSV file that holds the given columns."""
-    path = Path(path)
-    if not path.is_file():
-        raise DataError(f"{path}: no such file")
-    with path.open(newline="") as stream:
-        reader = csv.DictReader(stream)
-        missing = [column for column in columns if column not in (reader.fieldnames or ())]
-        if missing:
-            raise DataError(f"{path}: no column {', '.join(missing)}")
-        rows = [(reader.line_num, record) for record in reader]
-    if not rows:
-        raise DataError(f"{path}: no data lines")
-    return rows
+    return read_csv(path, columns, ())
 
 
 def read_sweep(path, column):
