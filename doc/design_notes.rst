@@ -1350,3 +1350,29 @@ Planted fault on a stage's transfer gate
    the fitted step. A fault in stage 1 or 2 drags down the node above and collapses the stages over
    it as well, and was not kept.
 
+Junction forward bias at every corner
+-------------------------------------
+
+The row forward_v holds the stress testbench's largest junction forward bias over start-up and
+steady state at every corner, at 0 and 20 uA and at -40 and 125 C, on the runs of the gate and
+drain rows, and the stop row now runs at every corner. Both miss at every corner (CI run on commit
+185a7ea, extracted core). No node-order change is in this circuit, so the figures are those of the
+circuit the earlier attempts left (node order at power-up and after EN fell, pump nodes stayed up
+after EN fell).
+
+======  ================  ================  ============
+Corner  forward_v, -40 C  forward_v, 125 C  stop_forward
+======  ================  ================  ============
+tt      1.32 V            1.12 V            0.86 V
+slow    1.25 V            1.07 V            0.98 V
+fast    1.44 V            1.18 V            0.67 V
+sf      1.26 V            1.07 V            0.99 V
+fs      1.26 V            1.07 V            0.94 V
+======  ================  ================  ============
+
+forward_v is the worse of the two loads, which differ by at most 0.03 V. Every worst figure lies in
+the stage-3 level-shifter latch, 57 to 166 ns after power-up for forward_v and 3.6 to 4 us after
+EN fell for stop_forward, where the stop row runs at each corner's own temperature. In steady state
+the worst junction is 0.35 V, in the gate logic of a driver (slow, -40 C, no load) and at the
+stage-1 precharge drain (fast, -40 C). Both rows stand open with their three recorded attempts.
+

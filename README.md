@@ -31,10 +31,14 @@ every oxide within two stage steps. The pump capacitors are cap_mim_m3_1.
 The core devices of the clock generator and drivers are specified by the kit to 1.95 V, 30 mV
 under the 1.98 V corner of the supply range.
 
+The datasheet, doc/datasheet.rst, gives the electrical characteristics at the five corners, the
+stress figures, what EN low does, the model and the main curves.
+
 ## Results
 
-The extracted figures come from the `signoff run` of CI on commit e5b6705, made in a clean clone
-with an empty HOME. There the load and stress rows simulate Magic's extraction of the drawn pump
+The extracted figures come from the `signoff run` of CI on commit 185a7ea, made in a clean clone
+with an empty HOME. The earlier run on commit e5b6705, on the same circuit, gave the same figures
+within the last digit shown. There the load and stress rows simulate Magic's extraction of the drawn pump
 core (capacitance only) with the clock generator and drivers as schematics. The schematic figures
 come from `signoff sim --schematic` of the load testbench at every corner on commit e074ce1, the
 same circuit, where the core's wiring is not simulated at all (its estimated wire loads left the
@@ -45,14 +49,15 @@ low R and C. Fast is ff, 1.98 V, 125 C with high R and C. The crossings sf and f
 | Figure | Limit | tt | slow | fast | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
 | Output voltage (V) | at least 4.6 | 6.69 / 6.81 | 5.81 / 6.00 | 7.42 / 7.52 | 5.83 / 6.00 | 5.91 / 6.06 | met |
-| Output at VDD 1.62 V, 125 C (V) | at least 4.6 | 5.91 / 6.03 | 5.81 / 5.97 | 5.99 / 6.09 | 5.86 / 5.99 | 5.87 / 6.00 | met |
-| Output at VDD 1.62 V, -40 C (V) | at least 4.6 | 5.95 / 6.08 | as above | 6.03 / 6.13 | as above | as above | met |
-| Settling to 90 % after clock start (us) | at most 10 | 1.86 / 1.76 | 4.94 / 3.64 | 1.28 / 1.24 | 5.54 / 4.01 | 2.58 / 2.24 | met |
-| Ripple, peak to peak (mV) | at most 60 | 9.3 / 10.3 | 9.5 / 10.8 | 11.3 / 22.2 | 9.8 / 10.9 | 11.3 / 11.6 | met |
+| Output at VDD 1.62 V, 125 C (V) | at least 4.6 | 5.91 / 6.03 | 5.81 / 5.97 | 5.98 / 6.09 | 5.86 / 5.99 | 5.87 / 6.00 | met |
+| Output at VDD 1.62 V, -40 C (V) | at least 4.6 | 5.95 / 6.08 | as above | 6.02 / 6.13 | as above | as above | met |
+| Settling to 90 % after clock start (us) | at most 10 | 1.86 / 1.76 | 4.94 / 3.64 | 1.28 / 1.24 | 5.53 / 4.01 | 2.58 / 2.24 | met |
+| Ripple, peak to peak (mV) | at most 60 | 9.3 / 10.3 | 9.5 / 10.8 | 11.3 / 22.2 | 9.8 / 10.9 | 11.2 / 11.6 | met |
 | Ripple with mismatch, 10 fixed seeds (mV) | at most 60 | 9.22 to 9.63, extracted | | | | | met |
 | Supply power (uW) | at most 400, tt | 342 / 244 | 278 / 200 | 484 / 380 | 278 / 201 | 282 / 205 | met |
 | Efficiency (%) | at least 35, tt | 39.1 / 55.9 | 41.9 / 59.9 | 30.7 / 39.6 | 41.9 / 59.8 | 42.0 / 59.3 | met |
-| Model against transistors (mV) | at most 150 | | | | | | not built |
+| Model against transistors, 0 to 40 uA (mV) | at most 150 | 22 | 82 | 52 | 58 | 10 | met, model |
+| Smallest stage step of the model at 20 uA (V) | at least 1.25, slow and sf | | 1.31 | | 1.30 | | met, model |
 
 At slow, sf and fs the corner's own supply and temperature are those of the 1.62 V, -40 C row.
 The drawn core costs about 0.1 to 0.2 V of output, and its wiring draws about 100 uW more at tt,
@@ -66,16 +71,16 @@ at tt has 4.1 points of margin. Of the 342 uW at tt, the clock generator and dri
 through their strap (supply_logic_uw) and the stages 52 uW (supply_pump_uw).
 
 The stress figures come from the same sign-off run on the extracted core, worst over the five
-corners, 0 and 20 uA and both temperature ends, except the row after EN falls, which runs at tt and
-20 uA alone. The extracted netlist is flat, and the devices are named here from its nets.
+corners, 0 and 20 uA and both temperature ends, except the row after EN falls, which runs at 20 uA
+at each corner's own temperature. The extracted netlist is flat, and the devices are named here from its nets.
 
 | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Gate-source, gate-drain or gate-well voltage (V) | at most 5.5 | 4.59 | stage-3 well switch, fast, -40 C, 20 uA | met |
 | Drain-source voltage (V) | at most 10.5 | 3.94 | stage-1 gate pull-down, fast, -40 C, no load | met |
-| Junction forward bias after EN falls at 5 us (V) | at most 0.3 | 0.86 | stage-3 latch, tt, 20 uA | missed, open |
-| Junction forward bias, whole run (V) | 0.3, no row yet | 1.44 | stage-3 latch at start-up, fast, -40 C, no load | missed, open |
-| Junction forward bias in steady state (V) | 0.3, no row yet | 0.35 | gate logic of a driver, slow, -40 C, no load; 0.35 V at the stage-1 precharge drain, fast, -40 C, no load, in the run on commit a418611 | missed, open |
+| Junction forward bias after EN falls at 5 us (V) | at most 0.3 | 0.99 | stage-3 latch, sf, 20 uA (0.67 to 0.99 V at the five corners) | missed, open |
+| Junction forward bias, whole run, forward_v (V) | at most 0.3 | 1.44 | stage-3 latch at start-up, fast, -40 C, no load (1.06 to 1.44 V at every corner) | missed, open |
+| Junction forward bias in steady state (V) | 0.3, within forward_v | 0.35 | gate logic of a driver, slow, -40 C, no load, and the stage-1 precharge drain, fast, -40 C | missed, open |
 | Voltage across one MIM capacitor (V) | 5.0 kit model range | 3.93 | stage-1 balance capacitor, fast, -40 C, no load | inside |
 | Largest voltage on a core 01v8 device, core_v (V) | 1.95 kit model range | 2.51 | driver stack node at power-up, fast, 125 C, no load | recorded, no limit |
 
@@ -107,7 +112,7 @@ switches. With 20 uA the output falls from 6.70 V to 5.57 V within 100 ns and to
 stop row in the same sign-off run). With no load it fell from 7.71 V to 5.04 V within 1 us and then
 held near 4.9 V (ff, 1.98 V, -40 C, `signoff sim` of the stress testbench before stage 1 took 10
 pF). Once the load has taken the output under n2, stage 3 forward-biases, by 0.86 V at its latch
-at tt on the extraction (0.84 V at its start-up PMOS on the schematic in the run on commit
+at tt and up to 0.99 V at sf on the extraction (0.84 V at its start-up PMOS on the schematic in the run on commit
 e8c25b0), which is the stop row's miss in the table above. A start-up bypass parked on while EN is
 low met that row on the schematic at tt (0.24 V) and is described in the design notes. It is not in
 the circuit yet.
@@ -147,8 +152,8 @@ window margins between 3.16 and 3.49 ns (open) and 3.36 and 3.59 ns (close).
 
 ## Tools
 
-The project needs ngspice, the sky130A kit under `PDK_ROOT`, Python 3 with NumPy, pytest and
-gdstk, Magic, netgen and KLayout (with its Python module for the picture), and `signoff`, the
+The project needs ngspice, the sky130A kit under `PDK_ROOT`, Python 3 with NumPy, pytest, gdstk
+and matplotlib, Magic, netgen and KLayout (with its Python module for the picture), and `signoff`, the
 sign-off command installed on the machine. `signoff run` judges every row of the
 specification at every corner and prints a verdict as its last line. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
@@ -159,6 +164,12 @@ off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`,
 make load     # the whole pump at the typical corner: vout_v, settle_us, ripple_mv, supply_uw, efficiency_pct
 make test     # unit tests, the pump core's GDS, then signoff run on every configuration in signoff/
 ```
+
+`make datasheet` remakes the curves of the datasheet and its table of electrical characteristics
+from a sign-off run of the pump (`RUN=build/signoff/pump` by default, `RUN_NAME` names the run in the
+documents). `make records` characterises the stages at the five corners, fits the model and runs it
+over load, supply and clock, with the whole pump's load staircase beside it, into
+`doc/model_records.rst` and its plots.
 
 `make layout` draws the pump core (stages, pump capacitors and transfer pairs) into
 `build/gds/pump_core.gds` from `layout/pump_core.py`, and `make picture` remakes `doc/pump_core.png`
@@ -188,13 +199,17 @@ The load testbench prints an error and no figure when the output still moves by 
 its last microsecond.
 
 The whole CI must stay under 200 CPU minutes and 30 minutes on 8 cores. The CI run on commit
-e5b6705 took 26.3 minutes and 193.0 CPU minutes (user time of the whole run, including every child
-process) on 8 cores, with 26 load and 21 stress runs on the extracted core, so it meets both. The
-runs ended once settled, between 3.5 us (fast) and 9.5 us (sf), except the stretch run at 1.4 V,
-which goes to 12 us, and the stop run, which ends 4 us after EN falls at 5 us. One load run at tt
-on the extracted core took 158 s of user time (4.5 us simulated, debug run before the follow
-capacitors), against 129 s on the schematic. Three quarters of a whole-pump run goes into
-evaluating the devices, most of which sit in the six drivers.
+185a7ea took 23.4 minutes and 111.7 CPU minutes (user time of the whole run, including every child
+process, `/usr/bin/time -v`) on the 8-core machine of that run, with 23 load runs, 25 stress runs,
+the model testbench at five corners, the stages testbench at slow and sf and the three planted
+faults. Of that, the model testbench took about 34 minutes, from 3.8 minutes at fast to 11.2
+minutes at sf, where the staircase holds 40 uA for 12 us until the collapsed output settles. The
+load run at tt on the extracted core took 49 s there, for 4.5 us simulated. The run on commit
+e5b6705, without the model, took 26.3 minutes and 193.0 CPU minutes on another 8-core machine,
+about three times slower, on which this CI would take about 330 CPU minutes, over the budget. The
+runs end once settled, between 3.5 us (fast) and 9.5 us (sf), except the stretch run at 1.4 V,
+which goes to 12 us, and the stop runs, which end 4 us after EN falls at 5 us. Three quarters of a
+whole-pump run goes into evaluating the devices, most of which sit in the six drivers.
 
 `make crossings` and `make offsets` are not part of CI.
 
@@ -204,9 +219,9 @@ evaluating the devices, most of which sit in the six drivers.
 |---|---|
 | circuit/ | one subcircuit a block, the pump core pump_core.sp, and the top cell decant_pump.sp |
 | tb/ | ngspice testbenches: load, clockgen, driver, driver_stage1, stage, core, and the parts they share (pump_bench and settle for load and stress, clock_bench for clockgen and the drivers, driver_window for the drivers) |
-| pump/ | the stress testbench, the netlist flattener and the ngspice runner |
+| pump/ | the pump model, its stage runs and testbench, the records over load, supply and clock, the stress testbench, the netlist flattener and the ngspice runner |
 | sizing/ | scripts that make the gm/ID, switch and delay tables, and the tables they made |
 | layout/ | the drawing script of the pump core and the script that makes its picture |
 | signoff/ | the sign-off configurations of the pump and of the drawn core, the locked limits and the list of open items |
-| doc/ | design review, design notes and the picture of the drawn core |
+| doc/ | the datasheet with its curves and their generator, the model records, the design review, the design notes and the picture of the drawn core |
 | tests/ | unit tests of the measurement code, and their cases |
