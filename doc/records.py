@@ -18,15 +18,11 @@ sys.path.insert(0, str(ROOT))
 from pump import records as bench  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "doc"))
-from plots import DataError, number, read_csv  # noqa: E402
+from plots import COLOURS, CORNERS, DataError, axes, number, read_csv  # noqa: E402
 
 DOC = ROOT / "doc"
 LIMITS = ROOT / "signoff" / "pump.limits.toml"
 BENCH = "records"
-CORNERS = ("tt", "slow", "fast", "sf", "fs")
-COLOURS = {"tt": "black", "slow": "tab:blue", "fast": "tab:red", "sf": "tab:green", "fs": "tab:orange"}
-SIZE_IN = (6.4, 4.0)
-DPI = 100
 LIMIT_V = 4.6
 
 # sweep files of the bench, their first column, and its format and unit in the text
@@ -365,12 +361,6 @@ def document(corners, run, limit_mv):
 
 
 # curves
-
-def axes():
-    drawing, axis = pyplot.subplots(figsize=SIZE_IN, dpi=DPI, layout="constrained")
-    axis.grid(True, color="0.88", linewidth=0.6)
-    return drawing, axis
-
 
 def model_line(axis, sweep, colour):
     # a point without an operating point breaks the line
