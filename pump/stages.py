@@ -7,8 +7,9 @@ extracted core where it is drawn, driven through its n1 and n2 pins) and prints 
 Stage 1 runs alone into a sink. Stages 2 and 3 run together, fed at n1 by a source that stands for
 stage 1 as the first run fitted it: its swing behind its output resistance, with one pump capacitor
 of a path behind its transfer switch. Stages 2 and 3 are not split, because the precharge draw of
-one stage on the pump node of the one below sets how far that node falls inside the window, and a
-stage run on a stiff source read the collapse of the pump at 40 uA at slow (4.54 V) as 5.16 V.
+one stage on the pump node of the one below sets how far that node falls inside the window. With
+the pump capacitor right at n1 instead, the collapse of the pump at 40 uA at slow (4.54 V) read
+5.16 V.
 """
 
 import os
