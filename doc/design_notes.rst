@@ -1298,7 +1298,7 @@ Stage runs on a stiff source read every step high
    the first model testbench, tt, extracted core). The precharge window of a stage draws its whole
    half-period charge from the node below in about 12 ns, and on a stiff source that node does not
    fall. A forced node was then fed through the charge-transfer resistance of the stage below onto
-   one of its pump capacitors. That left tt within 82 mV, but a two-dimensional grid of loads and
+   one of its pump capacitors. That left tt within 92 mV, but a two-dimensional grid of loads and
    drives on that source, with one threshold for all stages, still predicted 5.38 V at slow and
    40 uA where the whole pump gives 4.56 V.
 
@@ -1344,8 +1344,8 @@ Planted fault on a stage's transfer gate
    and its output falls under its input (signoff sim of the stages testbench on a faulted copy,
    extracted core). The fit of a stage therefore takes only the loads at which it still lifts its
    output, since the model does not describe a load carried by the start-up device, and the fitted
-   step at 20 uA falls to 0.62 V at slow and 0.56 V at sf against the 1.25 V of the row stage_step
-   (the same runs refitted, against 1.31 V clean). The model refitted from a faulty stage follows
+   step at 20 uA falls to 0.62 V at slow and 0.56 V at sf against the 1.25 V of the row stage_step,
+   from 1.31 V clean (fault run of the CI run on commit bc1fe72). The model refitted from a faulty stage follows
    it, so its agreement with the transistors would hardly move, which is why the fault is aimed at
    the fitted step. A fault in stage 1 or 2 drags down the node above and collapses the stages over
    it as well, and was not kept.
