@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 CROSSINGS := fast_low_supply,sf_hot,fs_hot,slow_high_rc,fast_low_rc
 
-.PHONY: load test unit signoff layout picture tables blocks offsets crossings datasheet records clean
+.PHONY: load test unit signoff layout picture tables blocks offsets crossings ramps datasheet records clean
 
 # the main job: the whole pump at one corner, without the mismatch samples
 # the pump core is simulated from its extraction, so its GDS is drawn first
@@ -42,6 +42,10 @@ offsets: layout
 crossings:
 	signoff sim tb/crossings.toml clockgen driver --corner $(CROSSINGS) -j 2 --out build/crossings/blocks
 	signoff sim tb/crossings.toml stage --corner $(CROSSINGS) --at stage=1,2,3 -j 2 --out build/crossings/stage
+
+# the whole pump while the supply rises over 10 us, EN held low and EN following the supply, at tt and fast
+ramps: layout
+	signoff sim tb/ramps.toml ramp --corner tt,fast -j 4 --out build/ramps
 
 clean:
 	rm -rf build

@@ -1,13 +1,15 @@
 * bottom-plate driver of one pump path, with its precharge enable
 
-.subckt pump_driver q plate e vdd vss
+.subckt pump_driver q run plate e vdd vss
 * ad = as = 0.29 w and pd = ps = 2 (w + 0.29), from the kit's 0.29 um of diffusion beside the gate
 
-* starved delay
-xdelayn ramp q nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* starved delay from nand(q, run), so the plate is parked low while run is low
+xdelayn ramp q nrun vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelayrn nrun run nstack vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * 0.42/5: 2.04 ns at tt and 2.52 ns at slow with this load (starved table), and a longer one adds no delay
 xlimitn nstack vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdelayp ramp q pstack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelayrp ramp run pstack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 0.42/1.5: 1.44 ns at tt, 2.38 ns at slow (starved table), so the plate falls about as late as it rises
 xlimitp pstack vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 1.2/1.1 gate as the delay capacitor, the load of that table row
@@ -42,7 +44,7 @@ xoutp plate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd
 * 3.5/0.15: 504 ohm edge and 222 ohm triode resistance at slow, 5.6 ns 10-90 % into 5.1 pF (switch table)
 xoutn plate ngate vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
-* enable from nor(q, plate) and a buffer
+* enable from nor(q, plate) and a buffer, held low while run is low
 xsenseq sense q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsensep sense plate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xloadq sense q emiddle vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -52,8 +54,12 @@ xloadq sense q emiddle vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xloadp emiddle plate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 2.5/1.2 gate, about 25 fF, takes that charge at each plate edge and holds emiddle inside the rails
 xstackhold vss emiddle vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1.2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xbuffern sensebar sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The run gate sits in the buffer, a nand of sense and run, to keep load off sense, which sets the
+* window margins. The run nfet is at the rail and three times wider, so it adds little delay.
+xbuffern sensebar sense bufferfoot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbufferrn bufferfoot run vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xbufferp sensebar sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbufferrp sensebar run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 0.9/1.8: 0.6 ns fall and 0.9 ns rise into 150 fF at tt (switch table)
 xenablen e sensebar vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xenablep e sensebar vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18

@@ -450,6 +450,14 @@ Supply power depends on the simulator step
    setting was meant to reach. In steady state the output agrees within 56 mV and the ripple
    within 2 mV over every setting run.
 
+   On the extracted core the figure converges. The load testbench at tt, 20 uA, with the bypasses
+   and the sequencer (signoff sim at maximum steps of 1, 0.2 and 0.05 ns, the run settling at
+   4.25 us) gives 349.1, 346.6 and 346.1 uW and 38.26, 38.54 and 38.60 % efficiency, within 0.9 %
+   of each other, with the output within 2.3 mV and the ripple within 0.12 mV. The wiring
+   capacitance of the drawn nets gives the step control edges it can see, which the schematic's
+   floating nodes lack. The signed-off figures are the 1 ns figures of the extracted core, and the
+   open item on supply accuracy concerns the schematic alone.
+
    At sf the step does not matter by itself. There the start-up sits on the edge of the
    near-threshold gate drive described under the sf crossing, and a 0.1 V difference in n1 in the
    first microsecond changes the whole trajectory. The same 4 us debug run gave 2.41 V at 1 ns and
@@ -1285,8 +1293,8 @@ exponential under threshold and the drive of stages 2 and 3 is the step of the s
 runs alone into a sink at 10 to 50 uA, with a transfer-sized PFET as a diode at 0.1 uA a square
 for the threshold. Stages 2 and 3 run together into the 20 pF load over the same settled
 staircase as the whole pump, fed at n1 by a stand-in for stage 1 as its run fitted it: the fitted
-swing behind the fitted output resistance, with one 10 pF pump capacitor of a path behind half the
-fitted switch resistance. Each run drives its plates and enables from the clock generator and its
+swing behind the fitted output resistance, with one 10 pF pump capacitor of a path behind the
+whole fitted switch resistance. Each run drives its plates and enables from the clock generator and its
 own two drivers, and parks the other stages with their plates low and their precharge windows
 closed by one enable pulse. The model testbench then runs the whole pump over the staircase 20, 0,
 10, 30 and 40 uA, each level held until the output moves by no more than 0.2 % over a microsecond,
@@ -1376,3 +1384,163 @@ EN fell for stop_forward, where the stop row runs at each corner's own temperatu
 the worst junction is 0.35 V, in the gate logic of a driver (slow, -40 C, no load) and at the
 stage-1 precharge drain (fast, -40 C). Both rows stand open with their three recorded attempts.
 
+
+Node order kept by construction
+-------------------------------
+
+Each stage now has a bypass from in to out in place of its start-up diode, and a sequencer
+(circuit/pump_sequencer.sp) holds or releases the stages. A held stage has its bypass on, both
+plates and both enables low, its pump nodes tied to in and its level-shifter latch pinned to a
+closed window. At power-up every stage is held, so n1, n2 and VOUT follow VDD through the bypasses.
+After EN rises the sequencer releases stage 1, then stage 2 and stage 3, each from a timer of its
+own (151 to 292 ns for stage 1 and 323 to 631 ns between stages over the five corners, sequencer
+testbench, schematic), so that the stage below has built its step before the level shifter above
+sees an edge. When EN falls every stage is held within 3 ns and the chain drains into VDD through
+the three bypasses. The bypass gate is pulled to VSS by a cascoded NMOS, clamped by two diodes
+from out while the chain is still high, and held at out by a keeper while the stage runs. The
+keeper's gate is ref in stages 2 and 3 and hold1 in stage 1, so no keeper conducts once the chain
+is at VDD.
+
+The attempts below were made on the schematic with the stress testbench (EN falling once the output
+has settled, 5 us more), first with ideal run gating in a debug copy of the top cell and the
+stages released at 150, 500 and 850 ns, then with the sequencer and the gated drivers.
+
+==========================================  ===========  ===========  ===========  ========
+Attempt                                     forward_v    stop         stop_output  gate_v
+==========================================  ===========  ===========  ===========  ========
+bypass in the well at out (tt, 20 uA)       1.05 V       1.03 V                    4.72 V
+with pins and ties (tt, 20 uA)              1.05 V       0.97 V                    4.62 V
+selector well (tt, -40 C, 20 uA)            1.14 V       1.08 V       0.13 V       4.73 V
+same, fast, -40 C, no load                  1.22 V       1.08 V       0.00 V       5.23 V
+0.42/8 pull-down (tt, no load)              1.07 V       0.98 V       4.32 V       7.69 V
+1/0.5 pull-down (fast, -40 C, no load)      1.22 V       0.54 V       0.00 V       5.91 V
+clamp gated at VDD (fast, -40 C, no load)   1.41 V       1.04 V       0.00 V       6.09 V
+clamp gated at hv (fast, -40 C, no load)    1.47 V       1.06 V       0.00 V       6.28 V
+kept, with the sequencer (fast, -40 C)      1.13 V       1.08 V       0.00 V       5.20 V
+kept, with the sequencer (fast, 125 C)      0.88 V       0.68 V       0.02 V       4.98 V
+wider pull-down and bypass (fast, -40 C)    1.12 V       0.47 V       0.00 V       5.37 V
+wider pull-down and bypass (fast, 125 C)    0.85 V       0.36 V       0.01 V       5.10 V
+==========================================  ===========  ===========  ===========  ========
+
+Held stages without ties forward-biased at release
+   With the bypass alone, a held stage's pump nodes and switched wells stayed where the plates had
+   left them while in rose with the stage below, and the precharge source forward-biased into its
+   well by 1.05 V when stage 2 was released. Each pump node now has a 0.42/0.5 tie to in and each
+   latch two 0.42/0.5 pins, all gated by the bypass gate.
+
+The output lagged n2 through the bypass well
+   With the bypass in the well at out, the source at n2 forward-biased by 0.98 V while stage 1
+   charged the 20 pF output through the stage-2 and stage-3 bypasses. The bypass well now sits at
+   the higher of in and out on a 1/0.5 selector pair.
+
+A weak pull-down lost to the keeper
+   A 0.42/8 pull-down was tried so that the clamp, not the pull-down, would set the bypass gate and
+   the chain would fall slowly. The keeper won, the bypasses stayed off, the output held 4.32 V 5 us
+   after EN fell, and the falling stage nodes put 7.69 V across a bypass gate.
+
+Parked pump nodes were left high after EN fell
+   With 0.42/0.5 ties, a stage-3 pump node parked at its high level stayed near 6 V while n2 and
+   VOUT fell to 3 V, because its transfer switch was off with both pump nodes equal and only the
+   tie could empty its 5 pF. Once VOUT had fallen the clamp let the bypass gate reach VSS, and the
+   tie saw 5.42 V from gate to well (signoff run of the pump's configuration, fast, -40 C, no load,
+   extracted core). With 2/0.5 ties the node follows in down first, and the worst gate in the same
+   case on the schematic is 4.84 V.
+
+A strong pull-down overwhelmed the clamp
+   With a 1/0.5 pull-down and cascode the three stages fell together, and the stop figure fell to
+   0.54 V, at the clock generator's NAND as EN fell. But the bypass gates reached VSS within 5 ns
+   while VOUT was still at 7.1 V, 5.91 V from gate to drain.
+
+A clamp gated at a supply
+   A diode and a PMOS gated at VDD, and later at hv, were tried as a clamp that lets go once out is
+   two thresholds over its gate, so that standby draws nothing and the high chain falls slowly.
+   Gated at VDD the PMOS saw VOUT - VDD, 6.09 V, while the pump ran. Gated at hv with 4/0.5 devices
+   the source-body bias of the lower device left it off, the stage-1 and stage-2 gates fell at once,
+   and a stage-3 tie saw 6.28 V when stage 3 was released. The two-diode clamp was kept.
+
+The chain fell unevenly after EN
+   With 0.42 um pull-downs, the stage-3 keeper, whose gate sits at n1 two steps under VOUT, carried
+   33 to 40 uA at fast, -40 C, about what the pull-down drew. The stage-3 bypass gate stalled about
+   1.8 V under VOUT while the stage-1 and stage-2 gates reached VSS, so n1 and n2 fell within 5 to
+   10 ns and left the stage-3 latch outputs and the stage-3 bypass well above their rails (0.97 V at
+   tt and 1.08 V at fast, -40 C, no load). The saturated stage-3 bypass, with 4 V across it, drew
+   about 90 uA of substrate current a device out of its small well. With the pull-down and its
+   cascode 0.84 um wide every gate sits at its clamp, the output falls towards n2 first, and no
+   pump-core junction passes 0.38 V after EN falls (schematic, stress testbench, fast, tt and slow
+   at -40 C). Clamp diodes of 4/0.5 did as well but drew twice the standby current at ff, 125 C, and
+   wider transfer-well selectors took only 0.02 to 0.03 V off the rest. The clamps are 2/0.5, so
+   that they hold against the wider pull-down (the stage-3 tie saw 5.35 V from gate to drain with
+   1/0.5 clamps).
+
+The output sagged under VDD at sf with EN low
+   With two 4/0.5 bypasses a stage, the output stood 1.14 V under VDD 5 us after EN fell at sf,
+   -40 C, 20 uA, and 0.61 V at slow (signoff run of the pump's configuration on the extracted core,
+   before the change).
+   At 1.62 V and -40 C the bypass gate at VSS leaves the g5v0d10v5 PFET about 0.4 V of overdrive.
+   Two 16/0.5 bypasses a stage bring it to 0.07 V at sf (schematic). Their gates are static while
+   the pump runs, so they add no switching loss.
+
+Start-up tried in a sandbox
+   Five changes were tried on a copy of the schematic against the released-stage fault (fast, no
+   load). Well switches to in, gated by the bypass gate and by the pump node, with 16/0.5 bypasses,
+   removed the bypass drop at 125 C and the lag of a held stage's well, but left 1.11 V at the
+   stage-3 release. Gating the well switch to the node by in instead of eap made the stage-1 wells
+   lag more (1.14 V), a smaller follow capacitor gained nothing (1.12 V), wider well switches to in
+   added coupling through their own gates (1.04 to 1.08 V), and a soft start of the plates over
+   300 ns moved the drop later and opened a latch overshoot at release (1.12 to 1.20 V). The well
+   follows its pump node almost one for one through the 0.15 ns plate fall, through the follow
+   capacitor and the gate-to-body capacitance of the switches whose gate follows the node, and the
+   stage below lifts n2 by about 0.8 V some 0.6 ns before the plate of stage 3 falls. A
+   non-overlap between the plates of the two phases, so that a stage's window opens before the
+   stage below pushes into its input, is the lead left untried.
+
+Held stages drew from n1 in the stage runs
+   The stage runs of the model first parked stages 2 and 3 held, with their bypasses on. Their clamp
+   diodes then carried about 11 uA from the pumped n1 into their pull-downs, the stage-1 step at 20 uA
+   fell from 1.419 to 1.366 V at sf, the fitted stage step from 1.30 to 1.249 V, and at slow the
+   model lost its operating point at 40 uA (signoff run of the pump's configuration, extracted core).
+   A running pump holds a stage only for the few hundred nanoseconds of its release, so the stage
+   runs now leave every stage released and park the idle ones by their plates alone.
+
+The model kept up at 40 uA once the stages had ties
+   With the bypasses, ties and pins in the stages, the whole pump at 40 uA fell to 4.24 V at sf and
+   4.44 V at slow, against 4.42 and 4.56 V before, while the stage runs moved little, and the model
+   missed by 214 mV at sf and 133 mV at slow (signoff run of the pump's configuration, extracted
+   core). A collapsing stage-3 node swings more than a threshold over VOUT, where the 2/0.5 ties,
+   gated at out, conduct back into n2, and n1 dips deeper inside the stage-2 window than the stand-in
+   for stage 1 let it. The stand-in now puts its pump capacitor behind the whole fitted switch
+   resistance instead of half of it, which took 90 mV off the stage runs' output at 40 uA at sf.
+
+Sequencer timer node pulled to -10 V
+   The first timers had a long limiter with its gate at VSS in series with a short switch. The node
+   between them floated, and the limiter's channel charge pulled it to -10 V while the supply ramped.
+   The 0.42/8 PMOS is now both the switch and the limit, with its drain on the timer capacitor, and
+   the worst sequencer junction is 0.16 V (sequencer testbench, tt).
+
+Runs rose during the supply ramp
+   Each run was first a NOR followed by two inverters, whose high nodes lagged the ramp and let the
+   runs rise by 0.3 V. Each run is now the NOR of its Schmitt trigger's output, which follows the
+   supply from the start because its timer begins at 0 V, and no run rises above 0.05 V.
+
+Gating the enable NOR shortened the stage-1 window
+   A parallel NMOS on the NOR output and a series PMOS in its pull-up, both gated by run, opened the
+   window 0.4 ns later and shortened the stage-1 window at slow from 1.70 to 1.21 ns (driver_stage1
+   testbench). The gate now sits in the enable buffer, a NAND of the NOR output and run, and the
+   series run NMOS of the starved first stage is 1.26 um wide. Every driver figure is within 4.3 %
+   of its value before, and the stage-1 window at slow is 1.64 ns.
+
+Tie too far from its well tap
+   The first drawing put each pump-node tie at the end of the switched well, 15.5 um from the tap,
+   and Magic reported 12 diffusions breaking the latch-up rule LU.3. The tie stands right after the
+   precharge switch, ahead of the tap.
+
+What is left open
+   forward_v, stop_forward and restart_forward still miss. Their worst cases are three. A released
+   stage starts with out equal to in, so its first plate falls drop a pump node about VDD under in
+   and the follow capacitor drags the switched well with it (1.13 V at fast, -40 C, stage 3). While
+   stage 1 charges the output through the bypasses, the drop across the stage-2 bypass puts n2
+   under n1, the ref of stage 3 (0.88 V at fast, 125 C). After EN falls, n1 and n2 fall within 5 to
+   10 ns while VOUT falls slowly, and the falling bypass gate couples the stage-3 bypass well under
+   VOUT (1.08 V at fast, -40 C). The three rows stand open with these attempts and the three of the
+   earlier circuit. The output returns to VDD within 0.3 V 5 us after EN falls at every case run,
+   which was the purpose of finding 35.

@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
 the plan. Each finding below is a case that the plan, as first written, failed. The plan was changed
 for every one of them and no requirement was eased. A later review of the plan added findings 9 and
 10, a review of the next phase added findings 11 to 23, a review of the node-order change added
-findings 24 to 29, and the comparison of the pump model with the whole pump added findings 30 to 32.
+findings 24 to 29, the comparison of the pump model with the whole pump added findings 30 to 32, the
+review of the drawn core added findings 33 to 37, and the review of the stage sequencing added
+findings 38 to 43.
 
 .. list-table::
    :header-rows: 1
@@ -345,3 +347,122 @@ sweep at every corner.
      - The planted fault transfer_gate ties one stage's transfer switch gate to the stage output in
        the drawing and the schematic alike, and is aimed at the fitted stage step at 20 uA.
      - Row stage_step at slow and sf. Fault transfer_gate.
+
+Review of the drawn core
+------------------------
+
+With the core drawn and every locked row but the model's met on its extraction, the landed circuit was
+read once more by one reviewer, beside a clean-clone CI run and whole-pump runs on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - The start-up forward bias is structural. While a stage's input lies under its ref, one of the
+       two latch drains forward-biases by at least half the difference whatever the sizes (stage 3
+       at 50 ns: n1 2.93 V, n2 1.88 V, 1.44 V simulated at fast, -40 C, no load). Stage 2 is inverted
+       from the first cycle, because the start-up diode leaves n1 a threshold under VDD.
+     - Breaks the no-forward-bias requirement at every start.
+     - A bypass in every stage in place of the start-up diode, on while the stage is held, so that
+       n1 = n2 = VOUT = VDD at power-up. The stages are released bottom up by the sequencer and held
+       with both plates and both enables low. The latch inversion at power-up is gone, but a released
+       stage and the bypass drops still forward-bias (findings 38 and 39).
+     - Row forward_v at every corner, -40 and 125 C, 0 and 20 uA. Open.
+   * - 34
+     - Only a cold start from all-zero nodes was simulated, while a program pump pulses EN on a live
+       chain.
+     - A case that no row ran.
+     - A restart case in the stress testbench: EN falls once the output has settled and rises again
+       2 us later.
+     - Rows restart_forward and restart_output at every corner. The supply ramp with EN low or high
+       is make ramps, recorded in the design notes.
+   * - 35
+     - EN low did not empty the pump without a load. At ff, 1.98 V, -40 C, 0 uA the output still held
+       4.85 V 4 us after EN fell, because each stage stopped about a threshold above its input.
+     - A disabled program pump could leave nearly 5 V on the program path.
+     - The bypasses return every stage and the output to VDD while EN is low.
+     - Row stop_output at every corner, -40 and 125 C, 0 and 20 uA.
+   * - 36
+     - The supply power carried an unexplained 10 % spread with the time step on the schematic,
+       while the extracted core converges within 1 %.
+     - The signed-off efficiency figure needed its accuracy stated.
+     - The convergence on the extracted core is recorded in the design notes and the README, and the
+       open item on supply accuracy names the schematic alone.
+     - Load testbench at tt at three maximum steps, design notes.
+   * - 37
+     - The stage-1 level shifter shifts nothing, since its ref is VSS and its input VDD, and its latch
+       flips with 11 % margin at fs on the extraction without ever having run with mismatch.
+     - A latch that can fail to flip with mismatch stops stage 1.
+     - Not done. The level shifter of stage 1 is kept, and the finding stays open.
+     - Open, listed as stage1_shifter.
+
+Stage sequencing
+----------------
+
+The change for findings 33 to 35 was written down before it was built and given, with the
+specification, the plan and the netlists, to a reviewer who had no part in it. The reviewer
+simulated a copy of the schematic as it stood half built (tt, 20 uA, EN falling at 3 us and rising at
+5 us, and ff, 1.98 V, -40 C, no load, EN falling at 2.5 us and rising at 4.5 us) and the sequencer
+alone at the five corners. That copy is not part of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - A released stage starts with out equal to in, so its first plate falls drop the pump node
+       about VDD under in, and the follow capacitor drags the switched well with it before the window
+       opens (1.04 V at tt, 1.16 V at ff, -40 C, no load).
+     - Breaks forward_v and restart_forward at every corner. No sequencer timing removes it.
+     - Not found. The switched well must follow the higher of its node and in while the step is
+       small.
+     - Rows forward_v and restart_forward. Open.
+   * - 39
+     - When all stages are held at once, n1 and n2 fall within 5 to 10 ns through the stage-1 and
+       stage-2 bypasses while VOUT falls slowly, and the stage-3 latch outputs are left above the new
+       n2 (0.97 V at tt, 20 uA).
+     - Breaks stop_forward.
+     - Not found. The chain must fall evenly, each bypass acting as a follower.
+     - Row stop_forward. Open.
+   * - 40
+     - The same uneven fall puts VOUT - n1 across the stage-3 keeper's gate, 5.30 V at ff, -40 C, no
+       load.
+     - 0.2 V under the stress_gate limit.
+     - Kept and watched. The stress rows cover the stop.
+     - Rows stress_gate and stress_drain, which now include the 5 us after EN falls.
+   * - 41
+     - The node between each timer's 0.42/8 limiter and its switch floated, and the limiter's channel
+       charge pulled it to -10 V at power-up.
+     - Breaks stress_gate and stress_drain.
+     - The long pfet is both the switch and the limit, with its drain on the timer capacitor.
+     - Sequencer testbench (forward_v). Stress rows.
+   * - 42
+     - The stop row runs, the restart runs and the later release of stage 3 add about 80 CPU-minutes
+       to CI.
+     - Puts the 30-minute CI at risk.
+     - The stop joins the 20 stress runs, and only the restart adds runs, one a corner at 20 uA.
+     - CPU time of the CI run, README.
+   * - 43
+     - The timers count time, not the stage step, so during a 10 us supply ramp with EN high the
+       stages are released at 1.16 to 1.61 V of supply.
+     - A recorded case, not a row.
+     - Recorded with make ramps.
+     - Design notes, supply ramp.
+
+The same review found sound: the output back at VDD within 0.2 V 0.5 us after EN fell, the standby
+drop of the three bypasses at 20 uA (0.16 V at ss, -40 C), the output back at 92 % of its earlier
+value 1.5 us after EN rose again, the sequencer timing (stage 1 156 to 296 ns after EN, each later
+stage 275 to 540 ns after the one below, every hold within 2.5 ns of EN falling), its standby current
+(3.4 nA at the cold corners, 1.1 uA of leakage at ff, 125 C), and the steady-state oxides of the new
+devices (about 3.8 V at fast).

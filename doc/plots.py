@@ -32,6 +32,13 @@ TABLE = (
     ("Efficiency", ("efficiency",)),
     ("Gate-source, gate-drain or gate-well voltage", ("stress_gate",)),
     ("Drain-source voltage", ("stress_drain",)),
+    ("Junction forward bias, start-up and steady state", ("forward_v",)),
+    ("Junction forward bias in the 5 us after EN falls", ("stop_forward",)),
+    ("Junction forward bias over a restart 2 us after EN fell", ("restart_forward",)),
+    ("Output distance from VDD 5 us after EN falls", ("stop_output",)),
+    ("Output 10 us after a restart, over its value before EN fell", ("restart_output",)),
+    ("Shorter gap between two stage releases", ("release_gap",)),
+    ("EN falling to every stage held", ("hold_delay",)),
     ("Model against transistors, 0 to 40 uA", ("model_vout",)),
     ("Smallest stage step of the model at 20 uA", ("stage_step",)),
 )

@@ -19,10 +19,15 @@ COLUMN = 0.29  # metal1 over a contact column
 TRACK = 0.4
 TRACK_PITCH = 1.2
 GLOBAL = ["VSS", "VDD", "n1", "n2", "VOUT"]
+# nets of one stage that both paths reach, on the outer tracks of the centre bank within the stage
+SHARED = ["bypass_gate", "bypass_well"]
 # tracks of path a from the centre outwards, mirrored for path b
 # The level-shifter latch is weak, so its nodes take the tracks next to the devices, where their columns
 # are shortest, with a track at ref between them.
-LOCAL = ["transfer_well", "gate", "well", "own", "enable", "ep", "shield", "epb"]
+LOCAL = ["transfer_well", "gate", "well", "own", "hold", "clamp", "pull", "enable", "ep", "shield", "epb"]
+# tracks that only path a has, for the devices that a stage holds once
+SINGLE = ["hold", "clamp", "pull"]
+ONCE = "once"  # marks a device drawn in path a only
 ROW_GAP = 2.0
 
 
@@ -191,25 +196,36 @@ def path_devices():
     """the wells of one path of a stage, left to right, each with its devices as (kind, w, l, nf, d, g, s)
 
     The devices on the level-shifter latch stand together where the switched well, the well at in and
-    the isolated p-well meet, with the level-shifter capacitors below them.
+    the isolated p-well meet, with the level-shifter capacitors below them. A device marked ONCE is
+    drawn in path a only, and path b keeps its place empty.
     """
     wells = [
         ("nwell", "well", [("pfet", 36, 0.5, 4, "own", "gate", "in"),
+                           ("pfet", 2, 0.5, 1, "own", "bypass_gate", "in"),
                            ("tap",),
                            ("pfet", 1, 0.5, 1, "well", "gate", "in"),
                            ("pfet", 2, 0.5, 1, "well", "ep", "own"),
                            ("pfet", 4, 0.5, 1, "gate", "ep", "own")]),
-        ("nwell", "in", [("tap",),
+        ("nwell", "in", [("pfet", 0.42, 0.5, 1, "ref", "bypass_gate", "ep"),
+                         ("pfet", 0.42, 0.5, 1, "epb", "bypass_gate", "in"),
+                         ("tap",),
                          ("pfet", 0.42, 1, 1, "ep", "epb", "in"),
                          ("pfet", 1, 0.5, 1, "epb", "ep", "in")]),
         ("deep", "ref", [("nfet", 2, 0.5, 1, "gate", "ep", "ref"),
                          ("nfet", 0.42, 1, 1, "ep", "epb", "ref"),
                          ("nfet", 0.42, 0.5, 1, "epb", "ep", "ref")]),
-        ("nwell", "out", [("pfet", 4, 0.5, 1, "out", "out", "in")]),
+        ("nwell", "bypass_well", [("pfet", 16, 0.5, 4, "out", "bypass_gate", "in"),
+                                  ("pfet", 1, 0.5, 1, "bypass_well", "out", "in", ONCE),
+                                  ("pfet", 1, 0.5, 1, "bypass_well", "in", "out", ONCE),
+                                  ("tap",),
+                                  ("pfet", 2, 0.5, 1, "clamp", "clamp", "out", ONCE),
+                                  ("pfet", 2, 0.5, 1, "bypass_gate", "bypass_gate", "clamp", ONCE),
+                                  ("pfet", 0.42, 2, 1, "bypass_gate", "keep", "out", ONCE)]),
         ("nwell", "transfer_well", [("pfet", 16, 0.5, 2, "own", "other", "out"),
                                     ("pfet", 1, 0.5, 1, "transfer_well", "own", "out"),
                                     ("pfet", 1, 0.5, 1, "transfer_well", "out", "own")]),
-        ("substrate", "VSS", []),
+        ("substrate", "VSS", [("nfet", 0.84, 0.5, 1, "bypass_gate", "hv", "pull", ONCE),
+                              ("nfet", 0.84, 1, 1, "pull", "hold", "VSS", ONCE)]),
     ]
     return wells
 
@@ -218,8 +234,11 @@ def stage_nets(stage, path):
     """role: net, for one path of stage 1, 2 or 3"""
     other = "b" if path == "a" else "a"
     supply = {1: ("VDD", "n1", "VSS"), 2: ("n1", "n2", "VDD"), 3: ("n2", "VOUT", "n1")}[stage]
+    keep, hv = {1: ("hold1", "VDD"), 2: ("VDD", "VDD"), 3: ("n1", "n1")}[stage]
     return {
-        "in": supply[0], "out": supply[1], "ref": supply[2], "VSS": "VSS",
+        "in": supply[0], "out": supply[1], "ref": supply[2], "VSS": "VSS", "keep": keep, "hv": hv,
+        "hold": f"hold{stage}", "bypass_gate": f"bypass_gate{stage}", "bypass_well": f"bypass_well{stage}",
+        "clamp": f"clamp{stage}", "pull": f"pull{stage}",
         "own": f"{path}{stage}", "other": f"{other}{stage}", "gate": f"g{path}{stage}", "well": f"w{path}{stage}",
         "ep": f"e{path}p{stage}", "epb": f"e{path}pb{stage}", "enable": f"enable_{path}{stage}",
         "mid": f"e{path}_mid{stage}", "transfer_well": f"well{path}{stage}", "plate": f"plate_{path}{stage}",
@@ -233,29 +252,28 @@ def draw_row(drawing, router, x_start, top, stage, path):
     x, lowest, lefts = x_start, top, {}
     wells = path_devices()
     for position, (well_kind, well_role, devices) in enumerate(wells):
-        # path b has no start-up device, but keeps its place so the rows stay mirror images
-        drawing.enabled = not (well_role == "out" and path == "b")
         lefts[well_role] = x
         inner = x + {"nwell": 0.5, "deep": 0.4 + 1.5 + 0.8, "substrate": 0.0}[well_kind]
         cursor, body_low = inner, top
         tap_kind = "ptap" if well_kind in ("deep", "substrate") else "ntap"
         tap_height = max([2.0] + [device[1] / device[3] for device in devices if len(device) > 1])
-        if devices and devices[-1] != ("tap",):
+        if ("tap",) not in devices:
             devices = devices + [("tap",)]
-        elif not devices:
-            devices = [("tap",)]
         for device in devices:
+            # path b keeps the place of a device drawn once, so the rows stay mirror images
+            drawing.enabled = not (path == "b" and device[-1] == ONCE)
             if device == ("tap",):
                 # a tap within 15 um of every diffusion of its well
                 low, right = draw_tap(drawing, router, tap_kind, cursor, top, tap_height, nets[well_role])
                 body_low = min(body_low, low)
                 cursor = right + ROW_GAP
                 continue
-            kind, w, l, nf, drain, gate, source = device
+            kind, w, l, nf, drain, gate, source = device[:7]
             low, right = draw_mos(drawing, router, kind, cursor + 0.8, top, w, l, nf, nets[drain], nets[gate],
                                   nets[source], gate_right=path == "b" and gate == "other")
             body_low = min(body_low, low)
             cursor = right + ROW_GAP
+        drawing.enabled = True
         cursor -= ROW_GAP
         following = wells[position + 1][0] if position + 1 < len(wells) else None
         gap = 4.6 if following == "deep" else 2.5
@@ -355,7 +373,7 @@ def draw_stage(drawing, router, x_start, stage):
     return right, lowest, plates
 
 
-BANK = (len(GLOBAL) + 1) / 2 * TRACK_PITCH
+BANK = (len(GLOBAL) + len(SHARED) + 1) / 2 * TRACK_PITCH
 ROW_TOP = -(BANK + TRACK_PITCH * (len(LOCAL) - 1) + 2.0)
 
 
@@ -366,12 +384,21 @@ def main(out):
     router = Router(drawing)
     for index, net in enumerate(GLOBAL):
         router.add(net, (index - (len(GLOBAL) - 1) / 2) * TRACK_PITCH, 0, 1)
+    shared_y = [-(len(GLOBAL) + 1) / 2 * TRACK_PITCH, (len(GLOBAL) + 1) / 2 * TRACK_PITCH]
 
     x, lowest, plates = 0.0, 0.0, []
     for stage in (1, 2, 3):
+        # tracks of one stage start empty and reach as far as their columns
+        nets = stage_nets(stage, "a")
+        for role, y in zip(SHARED, shared_y):
+            router.add(nets[role], y, float("inf"), -float("inf"))
         for path, sign in (("a", -1), ("b", 1)):
             nets = stage_nets(stage, path)
             for index, role in enumerate(LOCAL):
+                if role in SINGLE:
+                    if path == "a":
+                        router.add(nets[role], sign * (BANK + index * TRACK_PITCH), float("inf"), -float("inf"))
+                    continue
                 router.add(nets[role], sign * (BANK + index * TRACK_PITCH), x + 1, x + 2)
         right, low, stage_plates = draw_stage(drawing, router, x, stage)
         for path in ("a", "b"):
@@ -399,7 +426,7 @@ def main(out):
         router.add(net, router.tracks[net][0], 0.0, x - 8.0)
     router.draw()
     for net, (y, x0, x1) in router.tracks.items():
-        if net in GLOBAL or net[:2] in ("a1", "a2", "a3", "b1", "b2", "b3") or net.startswith("enable_"):
+        if net in GLOBAL or net[:2] in ("a1", "a2", "a3", "b1", "b2", "b3") or net.startswith(("enable_", "hold")):
             cell.add(gdstk.Label(net, (snap(x0 + 0.3), snap(y)), layer=LABEL[MET2][0], texttype=LABEL[MET2][1]))
 
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -7,6 +7,7 @@ the start-up at 20 uA to startup.csv and the settled ripple at 20 uA to ripple.c
 """
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -41,7 +42,7 @@ class Level:
 def deck(header, cells):
     return "\n".join([
         "* decant-pump model staircase",
-        ".param iload=0 enable_off=1",
+        ".param iload=0",
         f".include {header}",
         f".include {cells}",
         f".include {TOP}",
@@ -107,12 +108,11 @@ def write_table(path, levels, points):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def staircase(header, cells, folder, pump, vdd):
-    """Run the whole pump over the staircase, write its files, and compare it with the model.
+def staircase(log, folder, pump, vdd):
+    """Read the whole pump's staircase run, write its files, and compare it with the model.
 
     Returns (largest error, [Level], [Operating of the model at each level]).
     """
-    log = spice.run(deck(header, cells), folder, "staircase")
     waves, ends = spice.read_raw(Path(folder) / "staircase.raw"), stages.level_ends(log)
     levels = measure(waves, ends)
     write_waves(folder, waves, ends)
@@ -123,11 +123,16 @@ def staircase(header, cells, folder, pump, vdd):
 
 def main():
     header, cells, folder, vdd, temperature = stages.environment()
-    result = stages.characterise(header, cells, folder, vdd, temperature)
+
+    # the whole pump's staircase needs no fit, so it runs beside the stage runs, one thread each
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        running = pool.submit(spice.run, deck(header, cells), folder, "staircase")
+        result = stages.characterise(header, cells, folder, vdd, temperature)
+        log = running.result()
     stages.report(result, vdd)
     pump = result.pump
 
-    error, levels, points = staircase(header, cells, folder, pump, vdd)
+    error, levels, points = staircase(log, folder, pump, vdd)
     for level, point in zip(levels, points):
         print(f"# {level.current * 1e6:2.0f} uA: transistors {level.vout_v:.4f} V to {level.end_s * 1e6:.2f} us"
               f"{'' if level.settled else ' (not settled)'}, model {point.vout_v:.4f} V, "

@@ -10,7 +10,7 @@ import sys
 import traceback
 from pathlib import Path
 
-from pump import model, model_bench, stages
+from pump import model, model_bench, spice, stages
 
 AT_LOAD_A = 20e-6
 LOADS_A = tuple(index * 5e-6 for index in range(13))
@@ -139,7 +139,8 @@ def main():
 
     # transistor points of the load staircase
     try:
-        largest, _, _ = model_bench.staircase(header, cells, folder, result.pump, vdd)
+        log = spice.run(model_bench.deck(header, cells), folder, "staircase")
+        largest, _, _ = model_bench.staircase(log, folder, result.pump, vdd)
     except Exception as error:
         return fail(folder, "load staircase", error)
     print(f"vout_error_mv = {largest * 1e3:.2f}")

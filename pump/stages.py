@@ -71,7 +71,8 @@ def common(header, cells, vdd, active):
     """Supplies, clock, the active stages' drivers and the core, every other stage parked.
 
     A parked stage keeps its plates low and gets one enable pulse, whose falling edge closes every
-    precharge window that powered up open.
+    precharge window that powered up open. No stage is held: a held stage's clamp would draw from the
+    node below while it is pumped, which a running pump never does for long.
     """
     phases = {1: ("q1", "q2"), 2: ("q2", "q1"), 3: ("q1", "q2")}
     plates, enables, drivers = [], [], []
@@ -80,7 +81,7 @@ def common(header, cells, vdd, active):
             plates.append(f"plate_{path}{number}" if number in active else "0")
             enables.append(f"enable_{path}{number}" if number in active else "parked_enable")
             if number in active:
-                drivers += [f"xdrive_{path}{number} {phase} plate_{path}{number} enable_{path}{number} vdd_drivers 0 "
+                drivers += [f"xdrive_{path}{number} {phase} vdd_drivers plate_{path}{number} enable_{path}{number} vdd_drivers 0 "
                             "pump_driver", f"cwire_plate_{path}{number} plate_{path}{number} 0 10f"]
     return [
         f".include {header}",
@@ -101,7 +102,7 @@ def common(header, cells, vdd, active):
         "",
         "xclock clk en q1 q2 vdd_clocks 0 pump_clockgen",
         *drivers,
-        "xcore vdd_core 0 n1 n2 vout a1 b1 a2 b2 a3 b3 " + " ".join(plates) + " " + " ".join(enables) + " pump_core",
+        "xcore vdd_core 0 n1 n2 vout a1 b1 a2 b2 a3 b3 " + " ".join(plates) + " " + " ".join(enables) + " 0 0 0 pump_core",
         "",
     ]
 
@@ -135,8 +136,9 @@ def source_network(vdd, first, temperature):
     switch = stage.rho / float(model.overdrive(vdd, stage.threshold, temperature))
     total = resistance * (1 + loss.slope)
     level = vdd + vdd / (1 + stage.alpha) - resistance * loss.offset
-    # about half the fitted switch resistance is the transfer switch the pump node is seen through
-    series = max(total - switch / 2, 0.0)
+    # The pump node is seen through the whole fitted switch resistance. With half of it, stages 2 and 3
+    # kept 0.2 V more output at 40 uA at sf than the whole pump, where n1 dips deeper in their window.
+    series = max(total - switch, 0.0)
     return level, series, stage.capacitance, total - series
 
 

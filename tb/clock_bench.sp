@@ -14,27 +14,27 @@ croute1 q1 0 10f
 croute2 q2 0 10f
 
 * each pump node held by 1 nF, the stiffest node a plate can see
-xdriver1b q1 plate1b enable1b vdd 0 pump_driver
+xdriver1b q1 vdd plate1b enable1b vdd 0 pump_driver
 xcap1b node1b plate1b pump_cap
 cnode1b node1b 0 1n
 cbottom1b plate1b 0 75f
 cenable1b enable1b 0 150f
-xdriver1c q1 plate1c enable1c vdd 0 pump_driver
+xdriver1c q1 vdd plate1c enable1c vdd 0 pump_driver
 xcap1c node1c plate1c pump_cap
 cnode1c node1c 0 1n
 cbottom1c plate1c 0 75f
 cenable1c enable1c 0 150f
-xdriver2a q2 plate2a enable2a vdd 0 pump_driver
+xdriver2a q2 vdd plate2a enable2a vdd 0 pump_driver
 xcap2a node2a plate2a pump_cap
 cnode2a node2a 0 1n
 cbottom2a plate2a 0 75f
 cenable2a enable2a 0 150f
-xdriver2b q2 plate2b enable2b vdd 0 pump_driver
+xdriver2b q2 vdd plate2b enable2b vdd 0 pump_driver
 xcap2b node2b plate2b pump_cap
 cnode2b node2b 0 1n
 cbottom2b plate2b 0 75f
 cenable2b enable2b 0 150f
-xdriver2c q2 plate2c enable2c vdd 0 pump_driver
+xdriver2c q2 vdd plate2c enable2c vdd 0 pump_driver
 xcap2c node2c plate2c pump_cap
 cnode2c node2c 0 1n
 cbottom2c plate2c 0 75f

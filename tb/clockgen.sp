@@ -4,7 +4,7 @@
 .include clock_bench.sp
 
 * sixth driver, on q1
-xdriver1a q1 plate1a enable1a vdd 0 pump_driver
+xdriver1a q1 vdd plate1a enable1a vdd 0 pump_driver
 xcap1a node1a plate1a pump_cap
 cnode1a node1a 0 1n
 cbottom1a plate1a 0 75f

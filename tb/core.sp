@@ -36,8 +36,9 @@ renable_b2 enable1 enable_b2 {driver_r}
 renable_a3 enable1 enable_a3 {driver_r}
 renable_b3 enable2 enable_b3 {driver_r}
 
+* every stage released, hold1 to hold3 at 0
 xcore vdd 0 n1 n2 vout a1 b1 a2 b2 a3 b3 plate_a1 plate_b1 plate_a2 plate_b2 plate_a3 plate_b3
-+ enable_a1 enable_b1 enable_a2 enable_b2 enable_a3 enable_b3 pump_core
++ enable_a1 enable_b1 enable_a2 enable_b2 enable_a3 enable_b3 0 0 0 pump_core
 
 * load: 20 pF and a sink that stays compliant near 0 V
 cload vout 0 20p

@@ -3,7 +3,7 @@
 
 * driver under test, with its supply, plate load and enable load each through an ammeter
 vdriver vdd driver_supply 0
-xdut q1 plate e driver_supply 0 pump_driver
+xdut q1 driver_supply plate e driver_supply 0 pump_driver
 vplate plate load 0
 * pump node held by 1 nF, the stiffest node a plate can see
 cnode node 0 1n

@@ -1,8 +1,11 @@
 * decant-pump load testbench: start-up, output, ripple and efficiency at iload
 
-.param vdd=1.8 iload=20u enable_off=1
+.param vdd=1.8 iload=20u
 .include ../circuit/decant_pump.sp
 .include pump_bench.sp
+
+* the pump starts slowly under 1.5 V, so a run there may take 20 us to settle
+.param run_limit={vdd < 1.5 ? 20e-6 : 12e-6}
 
 * supply charge meter
 * the simulator integrates the supply current with its own method, so the charge is exact where

@@ -1,9 +1,9 @@
 * run the transient until the output has settled, shared by the pump testbenches
 
-.csparam stop_s={tstop}
+.csparam stop_s={run_limit}
 
 * The run pauses every quarter microsecond from 3 us and ends once vout has moved by no more than 0.2 %
-* over the last microsecond, or at tstop. end_s is where the run ended, settled or not.
+* over the last microsecond, or at run_limit. end_s is where the run ended, settled or not.
 .control
 let check_ns = 3000
 let stop_ns = stop_s*1e9
@@ -23,11 +23,12 @@ while check_ns < stop_ns
     break
   end
   let check_ns = check_ns + 250
+  if check_ns > stop_ns
+    let check_ns = stop_ns
+  end
   delete all
   let check_s = check_ns*1e-9
-  if check_ns < stop_ns
-    stop when time > $&check_s
-  end
+  stop when time > $&check_s
   resume
 end
 if settled = 0

@@ -8,6 +8,8 @@
 .param ref_level={stage > 1 ? vdd + (stage - 2)*step : 0}
 .param in_start={stage > 1 ? 0 : in_level}
 .param ref_start={stage > 2 ? 0 : ref_level}
+* the cascode of the bypass pull-down sits at the higher of ref and vdd
+.param hv_level={stage > 2 ? ref_level : vdd} hv_start={stage > 2 ? ref_start : vdd}
 .param period=50n gap=1.5n edge=3n enable_edge=0.5n
 .param tstop=3u
 
@@ -15,6 +17,7 @@
 * nodes at vdd are up from the start, the pumped ones ramp up in 300 ns
 vin in 0 pwl(0 {in_start} 300n {in_level})
 vref ref 0 pwl(0 {ref_start} 300n {ref_level})
+vhv hv 0 pwl(0 {hv_start} 300n {hv_level})
 
 * plates, two phases with a both-high gap, through the driver's output resistance
 vplate_a plate_a_source 0 pulse(0 {vdd} {period/2 - gap} {edge} {edge} {period/2 + gap - edge} {period})
@@ -32,8 +35,8 @@ veb eb_source 0 pulse(0 {vdd} {period/2 + edge + 2n} {enable_edge} {enable_edge}
 + {period/2 - gap - 2.5n - edge - 2n - 2*enable_edge} {period})
 reb eb_source eb 300
 
-* device under test
-xdut in out a b ea eb ref 0 pump_stage
+* device under test, running, its bypass off
+xdut in out a b ea eb ref 0 ref hv 0 pump_stage
 xpass a b out 0 pump_transfer
 
 * pump capacitors
@@ -61,7 +64,8 @@ bload load 0 i={iload}*tanh(v(load)/0.1)
 + v(xdut.eap) v(xdut.ebp) v(xdut.eapb) v(xdut.ebpb) v(xdut.ea_mid) v(xdut.eb_mid) v(xpass.wella) v(xpass.wellb)
 + @m.xdut.xprecharge_a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xprecharge_b.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xpass.xpass_a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xpass.xpass_b.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.xdut.xstart.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xpull_down_a.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xdut.xbypass_a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbypass_b.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xdut.xpull_down_a.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @rplate_a[i] @rea[i]
 
 .tran 0.1n {tstop} uic
@@ -81,15 +85,15 @@ let step_v = out_v - in_v
 echo "step_v = $&step_v"
 
 * charge per cycle: forward is what the transfer pair passes into out, backward is summed over
-* both precharge switches, both transfer switches and the start-up device
+* both precharge switches, both transfer switches and both bypass switches
 * [id] of a kit mos is positive whichever way the channel conducts, so the direction is taken
 * from the terminal voltages (a channel passes current from the higher terminal to the lower)
 let precharge_a = @m.xdut.xprecharge_a.msky130_fd_pr__pfet_g5v0d10v5[id]
 let precharge_b = @m.xdut.xprecharge_b.msky130_fd_pr__pfet_g5v0d10v5[id]
 let pass_a = @m.xpass.xpass_a.msky130_fd_pr__pfet_g5v0d10v5[id]
 let pass_b = @m.xpass.xpass_b.msky130_fd_pr__pfet_g5v0d10v5[id]
-let startup = @m.xdut.xstart.msky130_fd_pr__pfet_g5v0d10v5[id]
-let backward = precharge_a*(v(a) gt v(in)) + precharge_b*(v(b) gt v(in)) + startup*(v(out) gt v(in))
+let bypass = @m.xdut.xbypass_a.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xbypass_b.msky130_fd_pr__pfet_g5v0d10v5[id]
+let backward = precharge_a*(v(a) gt v(in)) + precharge_b*(v(b) gt v(in)) + bypass*(v(out) gt v(in))
 let backward = backward + pass_a*(v(out) gt v(a)) + pass_b*(v(out) gt v(b))
 let delivered = pass_a*(v(a) gt v(out)) + pass_b*(v(b) gt v(out))
 let backward_charge = integ(backward*inside)

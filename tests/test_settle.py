@@ -10,7 +10,7 @@ SETTLE = Path(__file__).resolve().parent.parent / "tb" / "settle.sp"
 def run(tmp_path, source, tstop="12u"):
     deck = "\n".join([
         "* settle case",
-        f".param tstop={tstop}",
+        f".param tstop={tstop} run_limit={tstop}",
         source,
         ".tran 1n {tstop} 0 1n uic",
         f".include {SETTLE}",

@@ -160,3 +160,64 @@ def test_no_middle_node_fails():
                ("x.xswitch", "sky130_fd_pr__pfet_g5v0d10v5", ["x.top", "x.gate", "0", "x.top"])]
     with pytest.raises(netlist.NetlistError):
         stress.middle_nodes(devices)
+
+
+def enable_wave(*edges):
+    """EN at 1.8 V from 10 ns, toggling at each of edges in turn"""
+    wave = numpy.where(TIME >= 10e-9, 1.8, 0.0)
+    for index, at in enumerate(edges):
+        wave = numpy.where(TIME >= at, 0.0 if index % 2 == 0 else 1.8, wave)
+    return wave
+
+
+def test_enable_edges_known_answer():
+    supply = numpy.full_like(TIME, 1.8)
+    assert stress.enable_edges(TIME, enable_wave(4e-6), supply) == (pytest.approx(4e-6), None)
+    stop, restart = stress.enable_edges(TIME, enable_wave(3e-6, 5e-6), supply)
+    assert (stop, restart) == (pytest.approx(3e-6), pytest.approx(5e-6))
+    assert stress.enable_edges(TIME, enable_wave(), supply) == (None, None)
+
+
+def test_enable_that_never_rises_fails():
+    with pytest.raises(spice.SimulationError, match="never rises"):
+        stress.enable_edges(TIME, 0 * TIME, numpy.full_like(TIME, 1.8))
+
+
+def test_windows_split_at_the_enable_edges():
+    devices = [("x.start", "sky130_fd_pr__pfet_01v8", ["d1", "g", "s", "b"]),
+               ("x.stop", "sky130_fd_pr__pfet_01v8", ["d2", "g", "s", "b"]),
+               ("x.again", "sky130_fd_pr__pfet_01v8", ["d3", "g", "s", "b"])]
+    zero = 0 * TIME
+    waves = {"v(d1)": ramp(0.3, 1e-6), "v(d2)": ramp(0.6, 4.5e-6), "v(d3)": ramp(0.9, 8e-6),
+             "v(g)": zero, "v(s)": zero, "v(b)": zero}
+    found = stress.worst(stress.pairs(devices), waves, TIME, stop_s=3e-6, restart_s=6e-6)
+    # x.stop has reached 0.15 V when EN falls, under the start-up bump of x.start
+    assert found["forward"][:2] == (pytest.approx(0.3), "x.start")
+    assert found["forward_stop"][:2] == (pytest.approx(0.6), "x.stop")
+    assert found["forward_restart"][:2] == (pytest.approx(0.9), "x.again")
+    # without a restart the stop window runs to the end
+    found = stress.worst(stress.pairs(devices), waves, TIME, stop_s=3e-6)
+    assert found["forward_stop"][:2] == (pytest.approx(0.9), "x.again")
+    assert "forward_restart" not in found
+
+
+def test_stop_output_known_answer():
+    supply = numpy.full_like(TIME, 1.8)
+    vout = numpy.where(TIME < 2e-6, 6.5, 1.8 + 0.25 * numpy.exp(-(TIME - 2e-6) / 1e-6))
+    found = stress.outputs(TIME, {"v(vout)": vout, "v(vdd)": supply}, 2e-6, None)
+    assert found["stop_output"] == pytest.approx(0.25 * numpy.exp(-5), rel=1e-3)
+    # a run that ends before the output is read fails
+    with pytest.raises(spice.SimulationError, match="before"):
+        stress.outputs(TIME, {"v(vout)": vout, "v(vdd)": supply}, 6e-6, None)
+
+
+def test_restart_ratio_known_answer():
+    supply = numpy.full_like(TIME, 1.8)
+    time = numpy.linspace(0, 20e-6, 2001)
+    vout = numpy.where(time < 3e-6, 6.0, numpy.where(time < 5e-6, 1.8, 5.4))
+    found = stress.outputs(time, {"v(vout)": vout, "v(vdd)": numpy.full_like(time, 1.8)}, 3e-6, 5e-6)
+    assert found["restart_ratio"] == pytest.approx(0.9)
+    # a run that settled before 10 us is read at its end
+    short = time <= 9e-6
+    found = stress.outputs(time[short], {"v(vout)": vout[short], "v(vdd)": supply[:short.sum()]}, 3e-6, 5e-6)
+    assert found["restart_ratio"] == pytest.approx(0.9)

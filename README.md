@@ -7,15 +7,20 @@ Pumping Efficiency in Standard CMOS Logic Technology", section II) in three stag
 two pump nodes driven by opposite clock phases, every switch is a g5v0d10v5 PMOS, and the transfer
 gates are cross-driven by the other path, so no switch loses a threshold. The precharge gates are
 driven from the node one step below the stage input through a capacitive level shifter, which keeps
-every oxide within two stage steps. The pump capacitors are cap_mim_m3_1.
+every oxide within two stage steps. The pump capacitors are cap_mim_m3_1. Each stage has a bypass
+from its input to its output, which is on while the stage is held. A sequencer holds every stage
+while EN is low, when the bypasses keep every stage node and the output at VDD, and releases the
+stages one after another after EN rises. The junctions of a stage still forward-bias for its first
+cycles after release and while the chain falls after EN, which stands open (see below).
 
 ```
+ EN  ──► pump_sequencer ──► run1..3 (stages released bottom up), hold1..3 (bypasses)
  CLK ──► pump_clockgen ──► q1, q2 (low together only while EN is low)
                               │
                               ▼
                    6 x pump_driver ──► plates ──► pump capacitors, 10 pF a node in stage 1, 5 pF above
-                              └──► enables e = NOR(q, plate)
-                                            │
+                     (parked while       └──► enables e = NOR(q, plate)
+                      run is low)                   │
  VDD = n0 ─► stage 1 ─► n1 ─► stage 2 ─► n2 ─► stage 3 ─► VOUT ─► 20 pF + 20 uA (testbench)
  ref:        VSS              VDD              n1
 ```
@@ -25,7 +30,7 @@ every oxide within two stage steps. The pump capacitors are cap_mim_m3_1.
 | VDD | supply | core supply, 1.62 to 1.98 V, also the input of stage 1 |
 | VSS | supply | ground and substrate |
 | CLK | input | 20 MHz clock, VDD levels |
-| EN | input | high runs the pump, low parks both phases low and empties the stages back towards VDD |
+| EN | input | high releases stage 1, 2 and 3 in turn and runs the pump; low holds every stage, whose bypasses return the output to VDD |
 | VOUT | output | pumped output |
 
 The core devices of the clock generator and drivers are specified by the kit to 1.95 V, 30 mV
