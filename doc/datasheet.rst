@@ -8,15 +8,17 @@ with High Pumping Efficiency in Standard CMOS Logic Technology", section II). It
 driven by opposite clock phases, and the transfer gates of one path are driven by the other path,
 so no switch loses a threshold. Every switch is a g5v0d10v5 PMOS and every pump capacitor a
 cap_mim_m3_1. The precharge gates of a stage are driven through a capacitive level shifter from the
-node one step below the stage input, which keeps every oxide within two stage steps. The clock
-generator and the six plate drivers are built from the kit's 01v8 core devices.
+node one step below the stage input, which keeps every oxide within two stage steps. Each stage has
+a bypass from its input to its output, on while the stage is held. A sequencer holds every stage
+while EN is low and releases the stages one after another after EN rises. The clock generator, the
+sequencer and the six plate drivers are built from the kit's 01v8 core devices.
 
 Block diagram
 -------------
 
 ::
 
-               EN
+               EN ──► sequencer ──► run1..3 to the drivers, hold1..3 to the bypasses
                │
                ▼
     CLK ──► clock generator ──► q1, q2 (both low while EN is low)
@@ -52,8 +54,8 @@ Pins
      - Clock, 20 MHz at VDD levels.
    * - EN
      - input
-     - High runs the pump. Low parks both clock phases low and lets the stages empty back towards
-       VDD.
+     - High releases stage 1, 2 and 3 in turn and runs the pump. Low holds every stage, and the
+       bypasses bring the stage nodes and the output back to VDD.
    * - VOUT
      - output
      - Pumped output.
@@ -150,18 +152,20 @@ The load and stress figures are extracted figures. They come from the whole pump
 core extracted by Magic (capacitance only) and the clock generator and drivers simulated as
 schematics. The row of the model against the transistors compares the model of the pump with that
 same whole pump from 0 to 40 uA, and the stage step is a figure of the model, fitted from runs of
-each stage of the extracted core. Supply power and efficiency carry about 10 % of uncertainty from
-the simulator step (see Not verified).
+each stage of the extracted core. On the extracted core supply power converges within 1 % with the
+simulator step (349.1, 346.6 and 346.1 uW at maximum steps of 1, 0.2 and 0.05 ns at tt, signoff sim
+of the load testbench on this circuit), and the table gives the 1 ns figures.
 
 .. include:: characteristics.rst
 
 Stress
 ------
 
-The stress figures below come from the CI run on commit 185a7ea on the extracted core. Each is the
-worst over the five corners, 0 and 20 uA and both ends of the temperature range, except the bias
-after EN falls, which is simulated at 20 uA at each corner's own temperature with EN falling at
-5 us. The extracted netlist is flat, so the devices are named from its nets.
+The stress figures below come from the CI run on commit 5e2e367 on the extracted core. Each is the
+worst over the five corners, 0 and 20 uA and both ends of the temperature range. Every stress run
+lowers EN once the output has settled and runs 5 us more, and a restart run at 20 uA at each
+corner's own temperature raises EN again 2 us after it fell. The extracted netlist is flat, so the
+devices are named from its nets.
 
 .. list-table::
    :header-rows: 1
@@ -173,54 +177,61 @@ after EN falls, which is simulated at 20 uA at each corner's own temperature wit
      - Status
    * - Gate-source, gate-drain or gate-well voltage
      - at most 5.5
-     - 4.59
-     - stage-3 well switch, fast, -40 C, 20 uA
+     - 4.70
+     - stage-3 pump-node tie 23 ns after EN fell, fast, -40 C, no load
      - met
    * - Drain-source voltage
      - at most 10.5
-     - 3.94
-     - stage-1 gate pull-down, fast, -40 C, no load
+     - 5.39
+     - stage-3 bypass-gate cascode as EN falls, fast, -40 C, no load
      - met
    * - Junction forward bias at start-up
      - at most 0.3
-     - 1.44
-     - stage-3 latch, fast, -40 C, no load
+     - 1.15
+     - stage-3 pump node over its transfer well as stage 3 is released, fast, -40 C, no load
      - missed
    * - Junction forward bias in steady state
      - at most 0.3
-     - 0.35
-     - gate logic of a driver, slow, -40 C, no load
+     - 0.37
+     - stage-1 pump node over its switched well, fast, -40 C, no load
      - missed
    * - Junction forward bias after EN falls
      - at most 0.3
-     - 0.99
-     - stage-3 latch, sf, 20 uA
+     - 0.76
+     - stage-3 latch, fs, -40 C, no load
+     - missed
+   * - Junction forward bias over a restart
+     - at most 0.3
+     - 1.12
+     - stage-3 pump node over its transfer well as stage 3 is released again, slow, 20 uA
      - missed
    * - Voltage across one MIM capacitor
      - 5.0, kit model range
-     - 3.93
-     - stage-1 balance capacitor, fast, -40 C, no load
+     - 4.06
+     - stage-2 pump capacitor as EN falls, fast, 125 C, no load
      - inside
    * - Largest voltage on a core 01v8 device (core_v)
      - 1.95, kit model range
-     - 2.51
-     - stack node of a driver at power-up, fast, 125 C, no load
+     - 2.63
+     - NAND stack of the clock generator at power-up, fast, -40 C, no load
      - over the range, no limit
 
-At start-up the stage-3 level-shifter latch forward-biases, by 1.06 to 1.44 V at every corner,
-because the node order ref < in < out, on which the wells rely, is inverted while the chain charges.
-The well selectors that would restore it failed their review (design review, findings 24 to 29).
-After EN falls the same latch forward-biases by 0.67 V at fast to 0.99 V at sf. In steady state the
-stage-1 precharge drain also reaches 0.35 V into its switched well (fast, -40 C). On the schematic the follow capacitors keep every switched-well junction under 0.3 V in
-steady state (0.28 V worst, signoff sim of the stress testbench, commit e9012cc).
+At power-up the bypasses hold n1, n2 and VOUT at VDD until stage 1 runs, so the inversion of the
+stage nodes that forward-biased the stage-3 latch by up to 1.44 V in the circuit before them is
+gone. A stage released by the sequencer still starts with its output equal to its input, so its
+first cycles swing its pump nodes about VDD from where its well switches and transfer-well
+selectors expect them, and those wells lag by up to 1.15 V. While stage 1 charges the output
+through the stage-2 and stage-3 bypasses, the drop across the stage-2 bypass puts n2 under n1, the
+reference of stage 3 (up to 0.90 V at 125 C). After EN falls the stage-3 latch is left above its
+falling input at fs (0.76 V), and the worst junction elsewhere is 0.29 to 0.47 V. In steady state
+the switched wells lag their pump nodes by up to 0.37 V.
 
 The kit's models of the core devices reach 1.95 V, so at the 1.98 V top of the supply range the
-clock generator and drivers already work outside them. The 2.51 V of core_v is the stack node of a
-driver while VDD ramps through about 0.8 V at power-up. In a debug copy of the stress testbench
-(schematic, commit 856606a) the node rose the same way in every integration setting, and so did one
-long nfet_01v8 alone, which points at the model rather than at the circuit (design notes, section
-Core devices see more than the kit's 1.95 V). The figure was 2.80 V on the
-schematic in the run on commit e8c25b0.
+clock generator and drivers already work outside them. The 2.63 V of core_v is the NAND stack of
+the clock generator at power-up. In a debug copy of the stress testbench (schematic, commit
+856606a) such a node rose the same way in every integration setting, and so did one long
+nfet_01v8 alone, which points at the model rather than at the circuit (design notes, section Core
+devices see more than the kit's 1.95 V).
 
 Model
 -----
@@ -231,27 +242,65 @@ the gate drive that the stage below gives it (design notes, pump model). Its par
 at each corner from runs of the stages of the extracted core: stage 1 alone, and stages 2 and 3
 together on a stand-in for stage 1. It also gives supply power, efficiency and ripple. Against the
 whole pump with the extracted core, over a settled staircase from 0 to 40 uA, its output lies
-within 22 mV at tt, 82 mV at slow, 52 mV at fast, 58 mV at sf and 10 mV at fs, and its largest error
-at every corner is at 40 uA, where the pump at slow and sf falls to 4.56 and 4.42 V as the gate drive
-of stage 3 reaches its threshold (CI run on commit 185a7ea). At 20 uA the model gives 39.0 %
-efficiency at tt against 39.1 % for the transistors. Its ripple at fast reads 21.8 mV against
-11.3 mV, and within 1 mV of the transistors at the other corners.
+within 21 mV at tt, 70 mV at slow, 50 mV at fast, 134 mV at sf and 12 mV at fs, and its largest error
+at slow and sf is at 40 uA, where the pump falls to 4.44 and 4.24 V as the gate drive of stage 3
+reaches its threshold (CI run on commit 5e2e367). At 20 uA the model gives 38.0 % efficiency at tt
+against 38.2 % for the transistors. Its ripple at fast reads 17.3 mV against 10.8 mV, and within
+1 mV of the transistors at the other corners.
 
 The model's records over load to 60 uA, supply from 1.4 to 1.98 V and clock from 10 to 30 MHz at the
-five corners are in the model records (make records). They are the model's alone, beside the
+five corners are in the model records (make records), made on the circuit before the bypasses and
+the sequencer and not made again since. They are the model's alone, beside the
 transistor staircase, and the model does not describe start-up, so its lowest supply with an
 operating point is not a start supply.
 
 Enable
 ------
 
-While EN is high the clock generator passes CLK to the drivers as two phases, q1 and q2, and the
-pump runs. When EN falls, both phases park low. Every precharge window then opens and both transfer
-switches of each stage conduct back from the stage output, so the stages empty towards VDD through
-their own switches. The chain empties in this way only until each step is about one threshold,
-because the gates of stages 2 and 3 are referred to nodes that fall with it. Below that the output
-is taken down by the load alone, at about 1 V/us with 20 uA. With no load it stays near 4.9 V at ff,
-1.98 V, -40 C.
+While EN is low the sequencer holds every stage. The drivers of a held stage keep both of its
+plates and both of its enables low, its bypass is on, its pump nodes are tied to its input and its
+level-shifter latch is pinned to a closed window. The clock generator parks both phases low, so
+nothing switches, and the three bypasses hold n1, n2 and VOUT at VDD, less their drop under a load.
+With EN low the sequencer draws 0.5 nA at tt. The clamp diodes of the bypass gates conduct at ff
+and 125 C, where VDD exceeds their two thresholds, about 3.7 uA a stage (DC check of one stage's gate
+circuit with the 2/0.5 clamps, schematic), and under 1 uA at tt and at -40 C.
+
+When EN rises the sequencer releases stage 1, then stage 2 and stage 3, so that each stage has
+built its step before the level shifter above it sees an edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - sf
+     - fs
+   * - EN rising to stage 1 released (ns)
+     - 191
+     - 292
+     - 151
+     - 284
+     - 231
+   * - Gap between two stage releases (ns)
+     - 409
+     - 631
+     - 323
+     - 613
+     - 497
+   * - EN falling to every stage held (ns)
+     - 1.9
+     - 2.8
+     - 1.5
+     - 2.5
+     - 2.3
+
+The figures come from the sequencer testbench of the CI run on commit 5e2e367 (schematic).
+
+When EN falls every stage is held at once. The bypass gates are clamped about two thresholds under
+their outputs while the chain is high, so the chain empties into VDD through the three bypasses,
+the output first. The output after EN fell was:
 
 .. list-table::
    :header-rows: 1
@@ -260,41 +309,51 @@ is taken down by the load alone, at about 1 V/us with 20 uA. With no load it sta
      - EN low (V)
      - +100 ns (V)
      - +1 us (V)
-     - +4 us (V)
-     - Run
-   * - tt, 20 uA
-     - 6.70
-     - 5.57
-     - 4.18
-     - 1.36
-     - CI run on commit e5b6705, stress testbench, EN falling at 5 us, extracted core
-   * - ff, 1.98 V, -40 C, no load
-     - 7.71
-     - 5.97
-     - 5.04
-     - 4.85
-     - signoff sim of the stress testbench, schematic, before stage 1 took 10 pF
+     - +5 us (V)
+   * - tt, 1.8 V, 125 C, 20 uA
+     - 6.65
+     - 2.30
+     - 1.76
+     - 1.76
+   * - tt, 1.8 V, -40 C, no load
+     - 6.93
+     - 2.10
+     - 1.80
+     - 1.80
+   * - fast, 1.98 V, -40 C, no load
+     - 7.65
+     - 2.20
+     - 1.98
+     - 1.98
+   * - sf, 1.62 V, -40 C, 20 uA
+     - 5.81
+     - 1.98
+     - 1.54
+     - 1.54
 
-Once the load has taken VOUT under n2, the stage-3 junctions forward-bias, by 0.86 V at the latch
-at tt and up to 0.99 V at sf (see Stress). A restart after a stop is not judged by any row (see Not verified).
+The figures come from the stress runs of the CI run on commit 5e2e367, extracted core.
+
+Five microseconds after EN falls the output lies within 0.08 V of VDD at every corner, at 0 and
+20 uA and both ends of the temperature range, which the row stop_output holds at 0.3 V. When EN
+rises again 2 us after it fell, the output is back at its earlier value within the 10 us that the
+row restart_output allows, at every corner.
 
 Area
 ----
 
-The drawn pump core (the three stages, their pump capacitors and transfer pairs) covers 86674 um2.
-This is the LVS figure pump_core.area_um2 of the sign-off run of the pump core configuration in the
-CI run on commit 185a7ea, the same as on commit 0ac8006 (design notes, section Pump core drawing).
+The drawn pump core (the three stages with their bypasses, their pump capacitors and transfer
+pairs) covers 105890 um2. This is the LVS figure pump_core.area_um2 of the sign-off run of the pump
+core configuration in the CI run on commit 5e2e367.
 The core has no DRC errors in the kit's
-KLayout deck or in Magic, and LVS matches its 23 ports. The clock generator and drivers are not
-drawn, so their area is not included.
+KLayout deck or in Magic, and LVS matches its 26 ports. The clock generator, the sequencer and the
+drivers are not drawn, so their area is not included.
 
 Curves
 ------
 
 The curves come from the model testbench of the same run as the electrical characteristics. Its
 transistor figures are the whole pump with the extracted core, and a hollow marker is a load level
-that had not settled when it ended. The supply power of the transistors, and so their efficiency,
-carries about 10 % of uncertainty from the simulator step.
+that had not settled when it ended.
 
 .. figure:: output_load.png
 
@@ -333,51 +392,49 @@ Each figure is the worst found, and the run that gave it is named.
    * - Item
      - Status
      - Figure and run
-   * - Junction forward bias after EN falls
-     - missed
-     - 0.67 to 0.99 V against 0.3 V at the stage-3 latch at every corner, 20 uA, 3.6 to 4 us after EN
-       fell (CI run on commit 185a7ea, extracted core). A start-up bypass parked on while EN is low met the limit on the
-       schematic at tt (0.237 V, signoff sim of the stress testbench), but it is not drawn, costs
-       2.8 points of efficiency and was simulated only at tt and at fast, -40 C, so it is not in
-       the circuit.
    * - Junction forward bias at start-up and in steady state
      - missed
-     - 1.44 V at start-up and 0.35 V in steady state against 0.3 V (see Stress), in the row
-       forward_v of the CI run on commit 185a7ea.
-   * - Node order at start-up
-     - open
-     - The well selectors of the latch n-wells and the isolated p-wells failed review. The p-well
-       selector stops the simulator, and the latch well still forward-biases by 1.04 to 1.14 V at
-       power-up (design review, findings 24 to 29, on a copy of the schematic).
-   * - Restart after a stop, supply ramp with EN low
-     - not run by any row
-     - A restart forward-biased by 0.90 V and a supply ramp with EN low by 0.65 V (design review,
-       findings 28 and 29, on a copy of the schematic).
+     - 0.85 to 1.15 V at every corner at start-up and up to 0.37 V in steady state against 0.3 V
+       (see Stress), in the row forward_v of the CI run on commit 5e2e367, extracted core.
+   * - Junction forward bias after EN falls
+     - missed
+     - 0.29 to 0.76 V against 0.3 V, worst at the stage-3 latch at fs, -40 C, no load (row
+       stop_forward, same run).
+   * - Junction forward bias over a restart
+     - missed
+     - 0.91 to 1.12 V against 0.3 V at every corner, 20 uA, as a stage is released again (row
+       restart_forward, same run).
    * - Start-up bias of a stage at the process crossings
      - missed
      - 1.28 to 1.51 V in the stage testbench at the five crossings outside the locked corners
-       (make crossings, schematic, commit fb5a7d9).
-   * - Supply power
+       (make crossings, schematic, commit fb5a7d9, before the bypasses).
+   * - Supply ramp over 10 us
+     - recorded, not a row
+     - With the supply rising over 10 us (make ramps, tt and fast, extracted core) junctions
+       forward-bias by 0.46 to 0.70 V with EN low and 0.82 to 1.04 V with EN high, and with EN low
+       a stage-3 pump node stands 0.54 V over its transfer well at tt. The pump starts in every case
+       and no gate sees more than 4.1 V (design notes, supply ramp over 10 us).
+   * - Stage-1 level shifter
+     - not repaired
+     - Its ref is VSS and its input VDD, so it shifts nothing, and its latch flips with 11 % margin
+       at fs on the extraction without a mismatch run (design review, finding 37).
+   * - Supply power on the schematic
      - does not converge
      - 306, 288 and 263 uW at maximum steps of 1, 0.2 and 0.1 ns at tt (debug copy of the load
-       testbench on the schematic, 12 us), while the output stays within 56 mV. Supply power and
-       efficiency therefore carry about 10 % of uncertainty.
-   * - Output at VDD 1.4 V, stretch goal of at least 4.0 V
-     - refused
-     - The output still rose by 0.12 V over its last microsecond at 12 us, tt (CI run on commit
-       185a7ea, extracted core). The lowest supply that starts the pump within 12 us at 20 uA is
-       1.4 V at tt, 1.5 V at slow, sf and fs, and 1.3 V or less at fast (load testbench, schematic,
-       commit e8c25b0).
+       testbench on the schematic, 12 us). The extracted figures given here converge within 1 %.
+   * - Standby current at ff, 125 C
+     - no limit
+     - About 3.7 uA a stage through the clamp diodes of the bypass gates with EN low (see Enable).
    * - Voltage on the core 01v8 devices
      - over the kit's model range, no limit
-     - 2.51 V against 1.95 V (see Stress), and the supply itself reaches 1.98 V.
+     - 2.63 V against 1.95 V (see Stress), and the supply itself reaches 1.98 V.
    * - Settling
      - inside the specification, over the design budget
-     - 4.94 us at slow and 5.53 us at sf, inside the 10 us limit but over the 4 us design budget
-       (CI run on commit 185a7ea, extracted core).
+     - 3.84 us at slow and 4.16 us at sf, inside the 10 us limit but over the 4 us design budget at
+       sf (CI run on commit 5e2e367, extracted core).
    * - Precharge gate charge of stage 1
      - over budget, no row
      - 52.5 fF at fast, 125 C, against 50 fF (stage testbench, schematic, commit e9012cc).
-   * - Clock generator and drivers
+   * - Clock generator, sequencer and drivers
      - not drawn
      - Simulated as schematics, with 10 fF for each plate feed outside the core.

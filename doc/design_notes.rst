@@ -1422,6 +1422,23 @@ wider pull-down and bypass (fast, -40 C)    1.12 V       0.47 V       0.00 V    
 wider pull-down and bypass (fast, 125 C)    0.85 V       0.36 V       0.01 V       5.10 V
 ==========================================  ===========  ===========  ===========  ========
 
+The CI run on commit 5e2e367 gives on the extracted core, worst over both loads:
+
+======  ================  ================  ============  ===============  ===========
+Corner  forward_v, -40 C  forward_v, 125 C  stop_forward  restart_forward  stop_output
+======  ================  ================  ============  ===============  ===========
+tt      1.13 V            0.90 V            0.43 V        1.03 V           0.04 V
+slow    1.12 V            0.87 V            0.46 V        1.12 V           0.06 V
+fast    1.15 V            0.90 V            0.47 V        0.91 V           0.03 V
+sf      1.12 V            0.85 V            0.42 V        1.12 V           0.08 V
+fs      1.13 V            0.86 V            0.76 V        1.12 V           0.04 V
+======  ================  ================  ============  ===============  ===========
+
+Every worst forward_v and restart_forward lies at a stage release, in the transfer-well selector of
+stage 3 or the switched well of a stage, and the 125 C figures at the drop of the stage-2 bypass
+while stage 1 charges the output. stop_forward is 0.29 to 0.47 V at every case but fs, -40 C, where
+the stage-3 latch is left 0.76 V above n2 1.3 us after EN fell.
+
 Held stages without ties forward-biased at release
    With the bypass alone, a held stage's pump nodes and switched wells stayed where the plates had
    left them while in rose with the stage below, and the precharge source forward-biased into its
@@ -1492,7 +1509,7 @@ Start-up tried in a sandbox
    capacitor and the gate-to-body capacitance of the switches whose gate follows the node, and the
    stage below lifts n2 by about 0.8 V some 0.6 ns before the plate of stage 3 falls. A
    non-overlap between the plates of the two phases, so that a stage's window opens before the
-   stage below pushes into its input, is the lead left untried.
+   stage below pushes into its input, was not tried.
 
 Held stages drew from n1 in the stage runs
    The stage runs of the model first parked stages 2 and 3 held, with their bypasses on. Their clamp
@@ -1533,6 +1550,41 @@ Tie too far from its well tap
    The first drawing put each pump-node tie at the end of the switched well, 15.5 um from the tap,
    and Magic reported 12 diffusions breaking the latch-up rule LU.3. The tie stands right after the
    precharge switch, ahead of the tap.
+
+Supply ramp over 10 us
+   make ramps runs the whole pump, with the extracted core, while the supply rises from 0 V over
+   10 us, with EN held low and with EN following the supply, at tt and fast, at 0 and 20 uA (working
+   tree of commit 5e2e367). forward_v is the worst junction over the whole run, and the standing
+   figure the worst over its last microsecond. The target fails on ramp_forward at every case.
+
+   ======  ====  =====  =========  ========  ======  ========
+   Corner  EN    Load   forward_v  standing  gate_v  VOUT (V)
+   ======  ====  =====  =========  ========  ======  ========
+   tt      low   0      0.70 V     0.54 V    1.92 V  1.80
+   tt      low   20 uA  0.70 V     0.54 V    1.92 V  1.78
+   tt      high  0      1.03 V     0.35 V    3.83 V  6.93
+   tt      high  20 uA  1.04 V     0.32 V    3.77 V  6.68
+   fast    low   0      0.46 V     0.23 V    2.10 V  1.97
+   fast    low   20 uA  0.46 V     0.24 V    2.10 V  1.94
+   fast    high  0      0.83 V     0.36 V    4.08 V  7.63
+   fast    high  20 uA  0.82 V     0.36 V    4.08 V  7.41
+   ======  ====  =====  =========  ========  ======  ========
+
+   With EN low the output follows the supply and ends at VDD less the bypass drops, and no oxide
+   sees more than the supply. While the supply passes a threshold the stage-1 switched well lags
+   VDD through its tie (0.70 V at tt, 4.5 us), and with the ramp over the stage-3 pump node stands
+   0.54 V over its transfer well at tt, where both selector devices sit in their dead zone. With EN
+   high the timers release the stages while the supply is still rising, and the transfer wells of
+   stages 2 and 3 lag their pump nodes at the release (1.03 to 1.04 V at tt, 8.3 to 9 us). The pump
+   starts in every case, and every gate stays within 4.1 V.
+
+KLU not adopted
+   A whole sign-off of the pump's configuration with `[spice] options = "klu"` was compared, run by
+   run, with the CI run on commit 5e2e367. Over the 22 load runs that finished before it was
+   stopped, KLU moved the output by up to 2.7 mV (slow, 1.62 V, 125 C), the ripple by up to 1.0 mV
+   or 9.7 % (fast), the settling time by up to 1.2 % and the supply power by up to 0.23 %, more than
+   the 1 mV and 0.1 % within which it was to keep every figure. The configuration keeps the default
+   solver, and the CI run stays over its 30 minutes and 200 CPU minutes (open item cpu_margin).
 
 What is left open
    forward_v, stop_forward and restart_forward still miss. Their worst cases are three. A released

@@ -433,13 +433,17 @@ alone at the five corners. That copy is not part of the project.
        stage-2 bypasses while VOUT falls slowly, and the stage-3 latch outputs are left above the new
        n2 (0.97 V at tt, 20 uA).
      - Breaks stop_forward.
-     - Not found. The chain must fall evenly, each bypass acting as a follower.
+     - The bypass pull-down and its cascode are 0.84 um wide, so they outrun the stage-3 keeper and
+       every bypass gate sits at its clamp, and the output falls first. The stage-3 latch is still
+       left above n2 at fs (0.76 V, extracted).
      - Row stop_forward. Open.
    * - 40
      - The same uneven fall puts VOUT - n1 across the stage-3 keeper's gate, 5.30 V at ff, -40 C, no
        load.
      - 0.2 V under the stress_gate limit.
-     - Kept and watched. The stress rows cover the stop.
+     - The wider pull-down of finding 39, and 2/0.5 pump-node ties, which empty a parked pump node
+       before its tie's gate reaches VSS (a 0.42/0.5 tie saw 5.42 V). The worst gate after EN falls
+       is 4.70 V on the extraction.
      - Rows stress_gate and stress_drain, which now include the 5 us after EN falls.
    * - 41
      - The node between each timer's 0.42/8 limiter and its switch floated, and the limiter's channel

@@ -196,7 +196,7 @@ def characteristics(values, limits, run, table=TABLE):
         found = worst(values, limits, rows)
         if not found:
             empty.append(label)
-        lines += [f"   * - {label} ({limit[2]})", f"     - {limit_text(limit)}"]
+        lines += [f"   * - {label}" + (f" ({limit[2]})" if limit[2] else ""), f"     - {limit_text(limit)}"]
         lines += [f"     - {significant(found[corner])}" if corner in found else "     -" for corner in CORNERS]
     lines += [
         "",

@@ -41,91 +41,98 @@ stress figures, what EN low does, the model and the main curves.
 
 ## Results
 
-The extracted figures come from the `signoff run` of CI on commit 185a7ea, made in a clean clone
-with an empty HOME. The earlier run on commit e5b6705, on the same circuit, gave the same figures
-within the last digit shown. There the load and stress rows simulate Magic's extraction of the drawn pump
-core (capacitance only) with the clock generator and drivers as schematics. The schematic figures
-come from `signoff sim --schematic` of the load testbench at every corner on commit e074ce1, the
-same circuit, where the core's wiring is not simulated at all (its estimated wire loads left the
-top cell when the drawing took over). Typical is tt, 1.8 V, 27 C. Slow is ss, 1.62 V, -40 C with
-low R and C. Fast is ff, 1.98 V, 125 C with high R and C. The crossings sf and fs are at 1.62 V,
--40 C, with low R and C. The load is 20 uA into 20 pF. Each cell gives extracted / schematic.
+The figures come from the `signoff run` of CI on commit 5e2e367, made in a clean clone with an empty
+HOME. The load and stress rows simulate Magic's extraction of the drawn pump core (capacitance only)
+with the clock generator, the sequencer and the drivers as schematics. Typical is tt, 1.8 V, 27 C.
+Slow is ss, 1.62 V, -40 C with low R and C. Fast is ff, 1.98 V, 125 C with high R and C. The
+crossings sf and fs are at 1.62 V, -40 C, with low R and C. The load is 20 uA into 20 pF. Schematic
+figures of this circuit are not given.
 
 | Figure | Limit | tt | slow | fast | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
-| Output voltage (V) | at least 4.6 | 6.69 / 6.81 | 5.81 / 6.00 | 7.42 / 7.52 | 5.83 / 6.00 | 5.91 / 6.06 | met |
-| Output at VDD 1.62 V, 125 C (V) | at least 4.6 | 5.91 / 6.03 | 5.81 / 5.97 | 5.98 / 6.09 | 5.86 / 5.99 | 5.87 / 6.00 | met |
-| Output at VDD 1.62 V, -40 C (V) | at least 4.6 | 5.95 / 6.08 | as above | 6.02 / 6.13 | as above | as above | met |
-| Settling to 90 % after clock start (us) | at most 10 | 1.86 / 1.76 | 4.94 / 3.64 | 1.28 / 1.24 | 5.53 / 4.01 | 2.58 / 2.24 | met |
-| Ripple, peak to peak (mV) | at most 60 | 9.3 / 10.3 | 9.5 / 10.8 | 11.3 / 22.2 | 9.8 / 10.9 | 11.2 / 11.6 | met |
-| Ripple with mismatch, 10 fixed seeds (mV) | at most 60 | 9.22 to 9.63, extracted | | | | | met |
-| Supply power (uW) | at most 400, tt | 342 / 244 | 278 / 200 | 484 / 380 | 278 / 201 | 282 / 205 | met |
-| Efficiency (%) | at least 35, tt | 39.1 / 55.9 | 41.9 / 59.9 | 30.7 / 39.6 | 41.9 / 59.8 | 42.0 / 59.3 | met |
-| Model against transistors, 0 to 40 uA (mV) | at most 150 | 22 | 82 | 52 | 58 | 10 | met, model |
-| Smallest stage step of the model at 20 uA (V) | at least 1.25, slow and sf | | 1.31 | | 1.30 | | met, model |
+| Output voltage (V) | at least 4.6 | 6.68 | 5.78 | 7.41 | 5.81 | 5.88 | met |
+| Output at VDD 1.62 V, 125 C (V) | at least 4.6 | 5.90 | 5.80 | 5.97 | 5.85 | 5.85 | met |
+| Output at VDD 1.62 V, -40 C (V) | at least 4.6 | 5.93 | as above | 6.01 | as above | as above | met |
+| Settling to 90 % after clock start (us) | at most 10 | 1.58 | 3.84 | 1.23 | 4.16 | 2.06 | met |
+| Ripple, peak to peak (mV) | at most 60 | 9.1 | 10.1 | 10.4 | 9.2 | 12.4 | met |
+| Ripple with mismatch, 10 fixed seeds (mV) | at most 60 | 8.87 to 9.18 | | | | | met |
+| Supply power (uW) | at most 400, tt | 350 | 283 | 493 | 284 | 287 | met |
+| Efficiency (%) | at least 35, tt | 38.2 | 40.8 | 30.1 | 41.0 | 41.0 | met |
+| Output at VDD 1.4 V, 20 uA (V) | stretch, at least 4.0, tt | 4.17 | | | | | met, settled at 15 us |
+| Model against transistors, 0 to 40 uA (mV) | at most 150 | 21 | 70 | 50 | 134 | 12 | met, model |
+| Smallest stage step of the model at 20 uA (V) | at least 1.25, slow and sf | | 1.31 | | 1.31 | | met, model |
 
 At slow, sf and fs the corner's own supply and temperature are those of the 1.62 V, -40 C row.
-The drawn core costs about 0.1 to 0.2 V of output, and its wiring draws about 100 uW more at tt,
-most of it through the logic strap, because nets inside the stages that are charged from pumped
-nodes cost two to three times their own switching power (design notes, pump core drawing).
 Supply power and efficiency are judged at tt only, and the other corners are given for reference.
-The simulated supply power depends on the simulator's step and does not converge (306, 288 and
-263 uW at maximum steps of 1, 0.2 and 0.1 ns in a debug copy of the testbench on the schematic,
-design notes), so those two figures carry about 10 % of uncertainty, and the extracted efficiency
-at tt has 4.1 points of margin. Of the 342 uW at tt, the clock generator and drivers drew 291 uW
-through their strap (supply_logic_uw) and the stages 52 uW (supply_pump_uw).
+On the extracted core the supply power converges with the simulator step: 349.1, 346.6 and
+346.1 uW at maximum steps of 1, 0.2 and 0.05 ns at tt (signoff sim of the load testbench on the
+circuit of this commit, design notes), so the signed-off figures are the extracted 1 ns ones, within
+1 % of the finest. On the schematic alone the figure does not converge (open item supply_accuracy).
+Of the 350 uW at tt, the clock generator, the sequencer and the drivers drew 298 uW through their
+strap (supply_logic_uw) and the stages 52 uW (supply_pump_uw). The bypasses, ties and sequencer
+cost about 0.9 points of efficiency at tt against the 39.1 % of the circuit before them.
 
-The stress figures come from the same sign-off run on the extracted core, worst over the five
-corners, 0 and 20 uA and both temperature ends, except the row after EN falls, which runs at 20 uA
-at each corner's own temperature. The extracted netlist is flat, and the devices are named here from its nets.
+The stress figures come from the same sign-off run, worst over the five corners, 0 and 20 uA and
+both temperature ends. Every stress run lowers EN once the output has settled and runs 5 us more,
+and the restart runs, at 20 uA and each corner's own temperature, raise EN again 2 us after it
+fell. The extracted netlist is flat, and the devices are named here from its nets.
 
 | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Gate-source, gate-drain or gate-well voltage (V) | at most 5.5 | 4.59 | stage-3 well switch, fast, -40 C, 20 uA | met |
-| Drain-source voltage (V) | at most 10.5 | 3.94 | stage-1 gate pull-down, fast, -40 C, no load | met |
-| Junction forward bias after EN falls at 5 us (V) | at most 0.3 | 0.99 | stage-3 latch, sf, 20 uA (0.67 to 0.99 V at the five corners) | missed, open |
-| Junction forward bias, whole run, forward_v (V) | at most 0.3 | 1.44 | stage-3 latch at start-up, fast, -40 C, no load (1.06 to 1.44 V at every corner) | missed, open |
-| Junction forward bias in steady state (V) | 0.3, within forward_v | 0.35 | gate logic of a driver, slow, -40 C, no load, and the stage-1 precharge drain, fast, -40 C | missed, open |
-| Voltage across one MIM capacitor (V) | 5.0 kit model range | 3.93 | stage-1 balance capacitor, fast, -40 C, no load | inside |
-| Largest voltage on a core 01v8 device, core_v (V) | 1.95 kit model range | 2.51 | driver stack node at power-up, fast, 125 C, no load | recorded, no limit |
+| Gate-source, gate-drain or gate-well voltage (V) | at most 5.5 | 4.70 | stage-3 pump-node tie, 23 ns after EN fell, fast, -40 C, no load | met |
+| Drain-source voltage (V) | at most 10.5 | 5.39 | stage-3 bypass-gate cascode as EN falls, fast, -40 C, no load | met |
+| Output 5 us after EN falls, from VDD (V) | at most 0.3 | 0.08 | sf, -40 C, 20 uA | met |
+| Output 10 us after a restart, over its value before EN fell | at least 0.9 | 1.00 | every corner | met |
+| Junction forward bias, start-up and steady state, forward_v (V) | at most 0.3 | 1.15 | stage-3 pump node over its transfer well as stage 3 is released, fast, -40 C, no load (0.85 to 1.15 V at every corner) | missed, open |
+| Junction forward bias in the 5 us after EN falls (V) | at most 0.3 | 0.76 | stage-3 latch, fs, -40 C, no load (0.29 to 0.76 V) | missed, open |
+| Junction forward bias over a restart (V) | at most 0.3 | 1.12 | stage-3 pump node over its transfer well as stage 3 is released again, slow, 20 uA (0.91 to 1.12 V) | missed, open |
+| Junction forward bias in steady state (V) | 0.3, within forward_v | 0.37 | stage-1 pump node over its switched well, fast, -40 C, no load | missed, open |
+| Voltage across one MIM capacitor (V) | 5.0 kit model range | 4.06 | stage-2 pump capacitor as EN falls, fast, 125 C, no load | inside |
+| Largest voltage on a core 01v8 device, core_v (V) | 1.95 kit model range | 2.63 | clock-generator NAND stack at power-up, fast, -40 C, no load | recorded, no limit |
 
-The locked stress rows run at every corner, at 0 and 20 uA and at both temperature ends. At
-start-up the stage-3 level-shifter latch forward-biases by up to 1.44 V, because the order ref < in
-< out that the wells rely on inverts, and the well selectors that would mend it failed their review
-(design review, findings 24 to 29). In steady state the follow capacitors keep every switched-well
-junction under 0.3 V on the schematic (0.28 V worst), but on the extraction the stage-1 precharge
-drain reached 0.35 V in the run on commit a418611, and a driver's gate logic reaches 0.35 V. The core devices of the clock generator and drivers see up to 2.51 V here
-(2.80 V in the run on commit e8c25b0 on the schematic), against the kit's 1.95 V model range. In steady state such a
-spike is ringing of the trapezoidal integration over one step, and at power-up the stack node of
-every driver rises to about 2.6 V while VDD passes 0.8 V, in every integration setting and with one
-long nfet_01v8 alone, which points at the model (design notes). The lowest supply at which the
-pump starts, that is, lifts the output above its supply within 12 us at 20 uA, is 1.4 V at tt,
-1.5 V at slow, sf and fs, and 1.3 V or less at fast (load testbench at 1.3, 1.4 and 1.5 V, each
-corner at its own temperature and passives, schematic with estimated wire loads, commit e8c25b0).
-At one step less the output stays under 0.06 V. The stretch row at VDD 1.4 V was refused at tt on
-the extraction, because the output still rose by 0.12 V over its last microsecond.
+The bypasses keep the stage nodes in order while EN is low and at power-up until stage 1 runs, and
+the latch inversion of the circuit before them is gone. Three cases still forward-bias. A released
+stage starts with its output equal to its input, so its first cycles swing its pump nodes about
+VDD away from where the wells are set for, and the transfer-well selectors and the switched wells
+lag them (1.15 V). While stage 1 charges the output through the stage-2 and stage-3 bypasses, the drop
+across the stage-2 bypass puts n2 under n1, the reference of stage 3 (0.85 to 0.90 V at 125 C).
+After EN falls, the stage-3 latch is left above its falling input at fs (0.76 V), and elsewhere
+the worst junction is 0.29 to 0.47 V, most of it a driver's starved-stage node under ground as EN
+falls. The design notes record the attempts. The core devices of the clock generator and drivers
+see up to 2.63 V, against the kit's 1.95 V model range, at power-up, as before, which points at the
+model (design notes).
 
-The drawn core covers 86674 um2 (LVS figure pump_core.area_um2). Its own configuration,
-signoff/pump_core.toml, passes DRC in the kit's KLayout deck and in Magic, LVS, and the core
-testbench at all five corners (extracted output 6.59 V at tt, 5.34 V at slow, 7.33 V at fast,
-5.09 V at sf and 5.82 V at fs, each after 4 us), and its planted fault is caught.
+The drawn core covers 105890 um2 (LVS figure pump_core.area_um2), against 86674 um2 before the
+bypasses. Its own configuration, signoff/pump_core.toml, passes DRC in the kit's KLayout deck and in
+Magic, LVS, and the core testbench at all five corners, and its planted fault is caught.
 
-When EN falls, both phases park low. Every precharge window opens and both transfer switches of
-each stage conduct back from its output, so the stages empty towards VDD through their own
-switches. With 20 uA the output falls from 6.70 V to 5.57 V within 100 ns and to 4.18 V within
-1 us, and the load then empties it at about 1 V/us, to 1.36 V 4 us after EN fell (stress run of the
-stop row in the same sign-off run). With no load it fell from 7.71 V to 5.04 V within 1 us and then
-held near 4.9 V (ff, 1.98 V, -40 C, `signoff sim` of the stress testbench before stage 1 took 10
-pF). Once the load has taken the output under n2, stage 3 forward-biases, by 0.86 V at its latch
-at tt and up to 0.99 V at sf on the extraction (0.84 V at its start-up PMOS on the schematic in the run on commit
-e8c25b0), which is the stop row's miss in the table above. A start-up bypass parked on while EN is
-low met that row on the schematic at tt (0.24 V) and is described in the design notes. It is not in
-the circuit yet.
+### EN
 
+While EN is low the sequencer holds every stage: its drivers keep both plates and both enables
+low, its bypass is on, its pump nodes are tied to its input and its level-shifter latch is pinned.
+The clock generator parks both phases low, so nothing switches. The three bypasses then hold n1,
+n2 and VOUT at VDD, less their drop under a load.
+
+When EN rises, the sequencer releases stage 1 after 151 to 292 ns, stage 2 a further 323 to 631 ns
+later and stage 3 as long again (the five corners, sequencer testbench in the same run), so that
+each stage has built its step before the level shifter above it sees an edge. The output then
+settles as in the table above.
+
+When EN falls, every stage is held within 1.5 to 2.8 ns. The bypass gates are clamped about two
+thresholds under their outputs while the chain is high, so the chain empties through the bypasses
+into VDD, the output first. In the stress runs of the same CI run the output fell from 6.65 V to
+2.30 V within 100 ns and to 1.76 V, VDD less the bypass drops, within 1 us (tt, 125 C, 20 uA), and
+from 7.65 V to 2.20 V and to VDD within 1 us (fast, -40 C, no load). Five microseconds after EN
+falls it lies within 0.08 V of VDD at every corner, both loads and both temperature ends.
+
+### Block testbenches
 ### Block testbenches
 
 Each block has a short testbench. The clock generator's gap and the driver's window margins are
-rows of the project's configuration, at every corner and with 10 fixed-seed mismatch samples at tt.
+rows of the project's configuration, at every corner and with 10 fixed-seed mismatch samples at tt,
+and so are the sequencer's release gap and hold delay, at every corner. The sequencer rows come
+from the CI run on commit 5e2e367, at tt; over the five corners stage 1 is released 151 to 292 ns
+after EN, the gap is 323 to 631 ns and the hold delay 1.5 to 2.8 ns.
 The driver_stage1 testbench loads the driver with the two pump capacitors of a stage-1 plate, and
 its window margins are rows at every corner without mismatch samples.
 The other figures have no row. These tt figures come from `signoff sim` runs of each testbench on
@@ -136,6 +143,10 @@ the schematic, made after the changes they describe (stage 3 at a fixed input wi
 | clockgen | both-high gap at q1 and q2 (ns) | 1.53 / 1.49 | 0.5 to 4 |
 | clockgen | largest junction forward bias, steady (V) | 0.16 | at most 0.3 |
 | clockgen | highest phase while EN is low (V) | 0.00 | VSS |
+| sequencer | EN rising to stage 1 released (ns) | 191 | |
+| sequencer | gap between two stage releases (ns) | 409 | at least 200, row release_gap |
+| sequencer | EN falling to every stage held (ns) | 1.90 | at most 5, row hold_delay |
+| sequencer | supply current, EN high / EN low (nA) | 1.5 / 0.47 | |
 | driver | plate edge, rise / fall, 10 to 90 % (ns) | 4.10 / 5.08 | |
 | driver | window opens after the plate reaches 10 % (ns) | 3.39 | above 0 |
 | driver | window closes before the plate leaves 10 % (ns) | 3.46 | above 0 |
@@ -193,38 +204,47 @@ and C, ff with low R and C), from `tb/crossings.toml`. Its results are in the de
 capacitors touch started 1 V off its divided value in either direction. Its results are in the
 design notes.
 
+`make ramps` runs the whole pump while the supply rises from 0 V over 10 us, with EN held low and
+with EN following the supply, at tt and fast, at 0 and 20 uA, from `tb/ramps.toml` and
+`pump/ramp.py`. Its results, failures included, are in the design notes: the pump starts in every
+case, and junctions forward-bias by 0.46 to 1.04 V, so the target ends with an error.
+
 The load testbench also prints the split of supply power. supply_logic_uw is the power drawn
 through the 1 ohm supply strap of the clock generator and the six drivers, so it includes the
 charge they move through the pump capacitors' bottom plates, their own switching and the strap's
 loss. supply_pump_uw is the rest, drawn by stage 1's input, stage 2's gate-drive reference and the
-wells. The load and stress testbenches end a run once the output has moved by no more than 0.2 %
-over its last microsecond, checked every quarter microsecond from 3 us, and at 12 us at the latest. A run in
-which EN falls ends 4 us after the fall.
+wells. The load and stress testbenches settle a run once the output has moved by no more than 0.2 %
+over its last microsecond, checked every quarter microsecond from 3 us, and at 12 us at the latest
+(20 us under 1.5 V of supply). The stress testbench then lowers EN and runs 5 us more, or, in a
+restart run, raises EN again 2 us after it fell and runs until the output has settled again, 10 us
+at most.
 The load testbench prints an error and no figure when the output still moves by more than 1 % over
 its last microsecond.
 
-The whole CI must stay under 200 CPU minutes and 30 minutes on 8 cores. The CI run on commit
-185a7ea took 23.4 minutes and 111.7 CPU minutes (user time of the whole run, including every child
-process, `/usr/bin/time -v`) on the 8-core machine of that run, with 23 load runs, 25 stress runs,
-the model testbench at five corners, the stages testbench at slow and sf and the three planted
-faults. Of that, the model testbench took about 34 minutes, from 3.8 minutes at fast to 11.2
-minutes at sf, where the staircase holds 40 uA for 12 us until the collapsed output settles. The
-load run at tt on the extracted core took 49 s there, for 4.5 us simulated. The run on commit
-e5b6705, without the model, took 26.3 minutes and 193.0 CPU minutes on another 8-core machine,
-about three times slower, on which this CI would take about 330 CPU minutes, over the budget. The
-runs end once settled, between 3.5 us (fast) and 9.5 us (sf), except the stretch run at 1.4 V,
-which goes to 12 us, and the stop runs, which end 4 us after EN falls at 5 us. Three quarters of a
-whole-pump run goes into evaluating the devices, most of which sit in the six drivers.
+The whole CI must stay under 200 CPU minutes and 30 minutes on 8 cores, and it does not: the CI
+run on commit 5e2e367 took 36.4 minutes and 209 CPU minutes (user and system time of the whole run,
+including every child process, `/usr/bin/time -v`) on its 8-core machine, against 23.4 minutes and
+112 CPU minutes for the circuit before the bypasses (open item cpu_margin). KLU was not adopted:
+over 22 load runs of a whole sign-off with `[spice] options = "klu"` it moved the output by up to
+2.7 mV, the ripple by up to 9.7 % and the supply power by up to 0.23 % against the CI run, more than
+the 1 mV and 0.1 % it had to keep (design notes). The pump
+configuration took 25.3 minutes for its rows and 10.5 minutes for its two planted faults, and the
+pump core's configuration under a minute. The rows hold 23 load runs, 20 stress runs with the stop,
+5 restart runs, the model testbench at five corners (its whole-pump staircase runs beside its stage
+runs, one thread each), the stages testbench at slow and sf, and the block testbenches. The fault
+on a stage's transfer gate reruns the stages testbench at slow and sf, which takes 10 minutes. The
+load run at tt settles at 4.25 us, the slowest load runs at sf and slow at 8 to 8.5 us, and the
+stretch run at 1.4 V at 15 us.
 
-`make crossings` and `make offsets` are not part of CI.
+`make crossings`, `make offsets`, `make ramps` and `make records` are not part of CI.
 
 ## Contents
 
 | Path | Contents |
 |---|---|
-| circuit/ | one subcircuit a block, the pump core pump_core.sp, and the top cell decant_pump.sp |
-| tb/ | ngspice testbenches: load, clockgen, driver, driver_stage1, stage, core, and the parts they share (pump_bench and settle for load and stress, clock_bench for clockgen and the drivers, driver_window for the drivers) |
-| pump/ | the pump model, its stage runs and testbench, the records over load, supply and clock, the stress testbench, the netlist flattener and the ngspice runner |
+| circuit/ | one subcircuit a block (clock generator, sequencer, driver, stage, transfer pair, capacitors), the pump core pump_core.sp, and the top cell decant_pump.sp |
+| tb/ | ngspice testbenches: load, clockgen, sequencer, driver, driver_stage1, stage, core, and the parts they share (pump_bench and settle for load and stress, clock_bench for clockgen and the drivers, driver_window for the drivers), and the configurations of make crossings, make records and make ramps |
+| pump/ | the pump model, its stage runs and testbench, the records over load, supply and clock, the stress and supply-ramp testbenches, the netlist flattener and the ngspice runner |
 | sizing/ | scripts that make the gm/ID, switch and delay tables, and the tables they made |
 | layout/ | the drawing script of the pump core and the script that makes its picture |
 | signoff/ | the sign-off configurations of the pump and of the drawn core, the locked limits and the list of open items |
