@@ -261,9 +261,11 @@ While EN is low the sequencer holds every stage. The drivers of a held stage kee
 plates and both of its enables low, its bypass is on, its pump nodes are tied to its input and its
 level-shifter latch is pinned to a closed window. The clock generator parks both phases low, so
 nothing switches, and the three bypasses hold n1, n2 and VOUT at VDD, less their drop under a load.
-With EN low the sequencer draws 0.5 nA at tt. The clamp diodes of the bypass gates conduct at ff
-and 125 C, where VDD exceeds their two thresholds, about 3.7 uA a stage (DC check of one stage's gate
-circuit with the 2/0.5 clamps, schematic), and under 1 uA at tt and at -40 C.
+With EN low the sequencer draws 0.5 nA at tt. The two clamp diodes of each bypass gate conduct at
+ff and 125 C, where VDD exceeds their two thresholds. A DC check of one stage's gate circuit with the
+2/0.5 clamps (schematic) gave about 3.7 uA for that clamp chain alone, and under 1 uA at tt and at
+-40 C. The plate drivers and the clock generator also leak with EN low, most at ff and 125 C. The
+standby current of the whole block has not been characterised.
 
 When EN rises the sequencer releases stage 1, then stage 2 and stage 3, so that each stage has
 built its step before the level shifter above it sees an edge.
@@ -422,9 +424,10 @@ Each figure is the worst found, and the run that gave it is named.
      - does not converge
      - 306, 288 and 263 uW at maximum steps of 1, 0.2 and 0.1 ns at tt (debug copy of the load
        testbench on the schematic, 12 us). The extracted figures given here converge within 1 %.
-   * - Standby current at ff, 125 C
-     - no limit
-     - About 3.7 uA a stage through the clamp diodes of the bypass gates with EN low (see Enable).
+   * - Standby current with EN low
+     - not characterised, no limit
+     - The whole block has not been run with EN low. The 3.7 uA at ff, 125 C is one stage's clamp
+       chain alone, and the plate drivers and the clock generator leak beside it (see Enable).
    * - Voltage on the core 01v8 devices
      - over the kit's model range, no limit
      - 2.63 V against 1.95 V (see Stress), and the supply itself reaches 1.98 V.
