@@ -426,8 +426,9 @@ Each figure is the worst found, and the run that gave it is named.
        testbench on the schematic, 12 us). The extracted figures given here converge within 1 %.
    * - Standby current with EN low
      - not characterised, no limit
-     - The whole block has not been run with EN low. The 3.7 uA at ff, 125 C is one stage's clamp
-       chain alone, and the plate drivers and the clock generator leak beside it (see Enable).
+     - The supply current of the whole block with EN low has not been measured. The 3.7 uA at ff,
+       125 C is one stage's clamp chain alone, and the plate drivers and the clock generator leak
+       beside it (see Enable).
    * - Voltage on the core 01v8 devices
      - over the kit's model range, no limit
      - 2.63 V against 1.95 V (see Stress), and the supply itself reaches 1.98 V.
