@@ -1586,6 +1586,19 @@ KLU not adopted
    the 1 mV and 0.1 % within which it was to keep every figure. The configuration keeps the default
    solver, and the CI run stays over its 30 minutes and 200 CPU minutes (open item cpu_margin).
 
+The model testbench ran past its time-out
+   On another 8-core machine a whole sign-off took 90.3 minutes and 495 CPU minutes (CI run on
+   commit b47614f), where the same simulations had taken 36.4 and 209 (CI run on commit 5e2e367).
+   There the model testbench at slow and at sf ran past 30 minutes while every core was loaded, in
+   that run and in the CI run on commit eff1889. That is both signoff's default time for a command
+   testbench and the 1800 s that the project's ngspice runner then gave each run, so model_vout
+   had no value at those two corners. Alone on the same machine the two took 16.9 and 22.0 minutes
+   (signoff sim), and in the CI run on commit eff1889 the stages testbench at sf took 27.9 minutes.
+   The model and stages testbenches may now run for 60 minutes (minutes in the pump's
+   configuration), and the runner sets no time of its own, so signoff's limit alone bounds a
+   testbench and its ngspice runs. Nothing simulated changed; the CI run stays over its 30 minutes
+   and 200 CPU minutes (open item cpu_margin).
+
 What is left open
    forward_v, stop_forward and restart_forward still miss. Their worst cases are three. A released
    stage starts with out equal to in, so its first plate falls drop a pump node about VDD under in

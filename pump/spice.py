@@ -35,8 +35,12 @@ def models(process="tt"):
     return f".lib {kit_library()} {process}"
 
 
-def run(deck, folder, name="run", timeout=1800):
-    """Run a whole deck in its own folder and return the log. Any ngspice error raises."""
+def run(deck, folder, name="run", timeout=None):
+    """Run a whole deck in its own folder and return the log. Any ngspice error raises.
+
+    A run has no time-out of its own unless one is given (seconds): under signoff the bench's
+    minutes bound the command, and signoff ends its ngspice runs with it.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)

@@ -236,6 +236,9 @@ on a stage's transfer gate reruns the stages testbench at slow and sf, which tak
 load run at tt settles at 4.25 us, the slowest load runs at sf and slow at 8 to 8.5 us, and the
 stretch run at 1.4 V at 15 us.
 
+signoff gives each run of a testbench 30 minutes, and the model and stages testbenches 60 (design
+notes, the model testbench ran past its time-out).
+
 `make crossings`, `make offsets`, `make ramps` and `make records` are not part of CI.
 
 ## Contents
