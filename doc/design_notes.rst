@@ -1588,7 +1588,8 @@ KLU not adopted
 
 The model testbench ran past its time-out
    On another 8-core machine a whole sign-off took 90.3 minutes and 495 CPU minutes (CI run on
-   commit b47614f), where the same simulations had taken 36.4 and 209 (CI run on commit 5e2e367).
+   commit b47614f, two runs cut off at 30 minutes), where the same simulations had taken 36.4 and
+   209 (CI run on commit 5e2e367).
    There the model testbench at slow and at sf ran past 30 minutes while every core was loaded, in
    that run and in the CI run on commit eff1889. That is both signoff's default time for a command
    testbench and the 1800 s that the project's ngspice runner then gave each run, so model_vout

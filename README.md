@@ -237,10 +237,10 @@ load run at tt settles at 4.25 us, the slowest load runs at sf and slow at 8 to 
 stretch run at 1.4 V at 15 us.
 
 signoff gives each run of a testbench 30 minutes, and the model and stages testbenches 60 (design
-notes, the model testbench ran past its time-out). On an 8-core machine that needs about 2.4 times
-the CPU time of the one above, the CI run on commit 5874be6 took 98.8 minutes and 592 CPU minutes,
-with the model testbench at sf 42 minutes and the stages testbench at sf 30; the datasheet's table
-and curves made from that run are those of the CI run on commit 5e2e367.
+notes, the model testbench ran past its time-out). On another 8-core machine the CI run on commit
+5874be6 took 98.8 minutes and 592 CPU minutes, with the model testbench at sf 42 minutes and the
+stages testbench at sf 30.4, past the 30 it had before; the datasheet's table and curves made from
+that run are those of the CI run on commit 5e2e367.
 
 `make crossings`, `make offsets`, `make ramps` and `make records` are not part of CI.
 
