@@ -24,8 +24,14 @@ picture: layout
 unit:
 	python3 -m pytest -q tests
 
+# the configurations run side by side, so that the drawn core's stage runs and its planted faults
+# share the cores with the pump's rows; each run's output is printed once it has ended, in turn
 signoff:
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; runs=""; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+		signoff run $$config > build/logs/signoff_$$name.log 2>&1 & runs="$$runs $$!:$$name"; done; \
+	status=0; for run in $$runs; do wait $${run%%:*} || status=1; cat build/logs/signoff_$${run#*:}.log; done; \
+	exit $$status
 
 tables:
 	python3 sizing/switch_table.py
