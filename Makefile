@@ -24,8 +24,8 @@ picture: layout
 unit:
 	python3 -m pytest -q tests
 
-# the configurations run side by side, so that the drawn core's stage runs and its planted faults
-# share the cores with the pump's rows; each run's output is printed once it has ended, in turn
+# the configurations run side by side, so that the stage runs and their planted fault share the
+# cores with the pump's rows; each run's output is printed once it has ended, in turn
 signoff:
 	@mkdir -p build/logs; runs=""; \
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
