@@ -1356,7 +1356,8 @@ Planted fault on a stage's transfer gate
    from 1.31 V clean (fault run of the CI run on commit bc1fe72). The model refitted from a faulty stage follows
    it, so its agreement with the transistors would hardly move, which is why the fault is aimed at
    the fitted step. A fault in stage 1 or 2 drags down the node above and collapses the stages over
-   it as well, and was not kept.
+   it as well, and was not kept. The fault now runs in the stage-run configuration, beside the
+   pump's sign-off (the whole CI ran past its 2 hours, below).
 
 Junction forward bias at every corner
 -------------------------------------
@@ -1595,10 +1596,42 @@ The model testbench ran past its time-out
    testbench and the 1800 s that the project's ngspice runner then gave each run, so model_vout
    had no value at those two corners. Alone on the same machine the two took 16.9 and 22.0 minutes
    (signoff sim), and in the CI run on commit eff1889 the stages testbench at sf took 27.9 minutes.
-   The model and stages testbenches may now run for 60 minutes (minutes in the pump's
+   The model and stages testbenches were then given 60 minutes (minutes in the pump's
    configuration), and the runner sets no time of its own, so signoff's limit alone bounds a
-   testbench and its ngspice runs. Nothing simulated changed; the CI run stays over its 30 minutes
-   and 200 CPU minutes (open item cpu_margin).
+   testbench and its ngspice runs. Nothing simulated changed; the CI run stays over its 30
+   minutes and 200 CPU minutes (open item cpu_margin).
+
+The whole CI ran past its 2 hours
+   In the CI run on commit d61e4f0 the pump's rows took 92 minutes (5520 s), against 74 and 78 in
+   the two runs before it on 8-core machines of the same kind, and CI stopped the run at its 2
+   hours during the pump's planted faults. Two things made the sign-off that long. The pump's rows
+   ran the stages testbench at slow and sf beside the model testbench, which fits the model to the
+   same stage runs of the same netlist and printed the same steps (1.3126 V at slow and 1.2991 V at
+   sf, both testbenches, CI run on commit 5eada24). And the fault on a transfer gate reran the
+   stages testbench at slow and sf only after every row had ended, for 25 minutes in which two or
+   three of the eight cores had work.
+   The pump's row stage_step now reads the step of the model testbench, so the pump's rows run no
+   stage runs of their own. The stages testbench, a row stage_step on it and the fault
+   transfer_gate moved to a configuration of their own, signoff/pump_stages.toml, and make signoff
+   runs the configurations side by side, so that the stage runs and the fault share the cores with
+   the pump's rows. Both configurations judge the same step on the same extracted core and decks,
+   so the stage runs are still made twice. Aiming the fault at the pump's stage_step instead would
+   have rerun the whole-pump staircase under the fault as well, after every row. The model
+   testbench, the last to end, cannot start earlier: signoff starts runs in the order of the rows,
+   the locked rows first, and a row on the model put in a file included before the locked limits
+   still started after the load runs (signoff run --only spec -j 1, stopped after one minute). The
+   model testbench may now run for 90 minutes, the stress testbench for 60 and the stage runs for
+   90, since they share the cores with more. No row, limit, deck or corner changed.
+   The stage runs first went into the drawn core's configuration. Its kind, analog, holds every
+   row to drawn cells, and the stage runs drive the core through the clock generator and driver
+   schematics, so stage_step failed there with "pump_clockgen, pump_driver has no layout yet; met
+   on the schematic" (1.3126 V at slow and 1.2991 V at sf, and the fault caught, CI run on commit
+   57a0e97). Their own configuration is of the pump's kind, models, where such cells are noted as
+   simulated from their SPICE netlists, as in the pump's. The CI run on commit f5240da took 74.0
+   minutes and 530 CPU minutes, against 103.4 and 624 for the CI run on commit 5eada24 on the same
+   kind of machine: 73.5 minutes for the pump's rows, the model testbench at sf ending last after
+   41.5 minutes, and 24 minutes for the stage runs and 40 for their fault beside them. The CI run
+   stays over its 30 minutes and 200 CPU minutes (open item cpu_margin).
 
 What is left open
    forward_v, stop_forward and restart_forward still miss. Their worst cases are three. A released

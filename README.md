@@ -178,7 +178,7 @@ off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`,
 
 ```
 make load     # the whole pump at the typical corner: vout_v, settle_us, ripple_mv, supply_uw, efficiency_pct
-make test     # unit tests, the pump core's GDS, then signoff run on every configuration in signoff/
+make test     # unit tests, the pump core's GDS, then signoff run on every configuration in signoff/, side by side
 ```
 
 `make datasheet` remakes the curves of the datasheet and its table of electrical characteristics
@@ -191,7 +191,11 @@ over load, supply and clock, with the whole pump's load staircase beside it, int
 `build/gds/pump_core.gds` from `layout/pump_core.py`, and `make picture` remakes `doc/pump_core.png`
 from it. `signoff/pump_core.toml` judges the drawing (DRC, LVS, extraction) and runs the core
 testbench, the pump core alone with its plates and enables driven through the drivers' output
-resistance. The design notes describe the drawing and give its figures.
+resistance. The design notes describe the drawing and give its figures. `signoff/pump_stages.toml`
+runs the stage runs that the model is fitted to (`pump/stages.py`) on the extracted core at slow and
+sf for the row stage_step, with the model's planted fault, a stage-3 transfer gate tied to the
+output in the drawing and the schematic alike; the pump's configuration judges the same step from
+its model testbench.
 
 `make load CORNER=slow` runs another corner. `make blocks` runs the short testbenches of the clock
 generator, a driver and a stage, and `make tables` remakes the sizing tables in `sizing/tables/`.
@@ -221,26 +225,30 @@ at most.
 The load testbench prints an error and no figure when the output still moves by more than 1 % over
 its last microsecond.
 
-The whole CI must stay under 200 CPU minutes and 30 minutes on 8 cores, and it does not: the CI
-run on commit 5e2e367 took 36.4 minutes and 209 CPU minutes (user and system time of the whole run,
-including every child process, `/usr/bin/time -v`) on its 8-core machine, against 23.4 minutes and
-112 CPU minutes for the circuit before the bypasses (open item cpu_margin). KLU was not adopted:
+The whole CI must stay under 200 CPU minutes and 30 minutes on 8 cores, and it does not (open item
+cpu_margin): the CI run on commit 5e2e367 took 36.4 minutes and 209 CPU minutes (user and system
+time of the whole run, including every child process, `/usr/bin/time -v`) on its 8-core machine,
+against 23.4 minutes and 112 CPU minutes for the circuit before the bypasses. KLU was not adopted:
 over 22 load runs of a whole sign-off with `[spice] options = "klu"` it moved the output by up to
 2.7 mV, the ripple by up to 9.7 % and the supply power by up to 0.23 % against the CI run, more than
-the 1 mV and 0.1 % it had to keep (design notes). The pump
-configuration took 25.3 minutes for its rows and 10.5 minutes for its two planted faults, and the
-pump core's configuration under a minute. The rows hold 23 load runs, 20 stress runs with the stop,
-5 restart runs, the model testbench at five corners (its whole-pump staircase runs beside its stage
-runs, one thread each), the stages testbench at slow and sf, and the block testbenches. The fault
-on a stage's transfer gate reruns the stages testbench at slow and sf, which takes 10 minutes. The
-load run at tt settles at 4.25 us, the slowest load runs at sf and slow at 8 to 8.5 us, and the
-stretch run at 1.4 V at 15 us.
+the 1 mV and 0.1 % it had to keep (design notes).
 
-signoff gives each run of a testbench 30 minutes, and the model and stages testbenches 60 (design
-notes, the model testbench ran past its time-out). On another 8-core machine the CI run on commit
-5874be6 took 98.8 minutes and 592 CPU minutes, with the model testbench at sf 42 minutes and the
-stages testbench at sf 30.4, past the 30 it had before; the datasheet's table and curves made from
-that run are those of the CI run on commit 5e2e367.
+`make signoff` runs the configurations side by side. The pump's rows hold 23 load runs, 20 stress
+runs with the stop, 5 restart runs, the model testbench at five corners (its whole-pump staircase
+runs beside its stage runs, one thread each, and its fitted step gives the row stage_step) and the
+block testbenches. The stage-run configuration runs the stages testbench at slow and sf, then its
+planted fault on a transfer gate, which reruns it. The drawn core's configuration runs its checks of
+the drawing and the core testbench. The load run at tt settles at 4.25 us, the slowest load runs at
+sf and slow at 8 to 8.5 us, and the stretch run at 1.4 V at 15 us.
+
+signoff gives each run of a testbench 30 minutes, each stress run 60, and the model testbench and
+the stage runs 90, since they run while every core is loaded (design notes, the model testbench ran
+past its time-out, and the whole CI ran past its 2 hours). On a slower 8-core machine of the same
+kind the CI run on commit 5eada24 took 103.4 minutes and 624 CPU minutes, and the one on commit
+d61e4f0 ran past CI's 2 hours. With the configurations side by side the CI run on commit f5240da
+took 74.0 minutes and 530 CPU minutes there, and the model testbench at sf, the last run
+to end, took 41.5 minutes. The datasheet's table and curves made from the CI runs on commits
+57a0e97 and f5240da are those of the CI run on commit 5e2e367.
 
 `make crossings`, `make offsets`, `make ramps` and `make records` are not part of CI.
 
@@ -253,6 +261,6 @@ that run are those of the CI run on commit 5e2e367.
 | pump/ | the pump model, its stage runs and testbench, the records over load, supply and clock, the stress and supply-ramp testbenches, the netlist flattener and the ngspice runner |
 | sizing/ | scripts that make the gm/ID, switch and delay tables, and the tables they made |
 | layout/ | the drawing script of the pump core and the script that makes its picture |
-| signoff/ | the sign-off configurations of the pump and of the drawn core, the locked limits and the list of open items |
+| signoff/ | the sign-off configurations of the pump, of the drawn core and of the model's stage runs, the locked limits and the list of open items |
 | doc/ | the datasheet with its curves and their generator, the model records, the design review, the design notes and the picture of the drawn core |
 | tests/ | unit tests of the measurement code, and their cases |
