@@ -263,4 +263,4 @@ to end, took 41.5 minutes. The datasheet's table and curves made from the CI run
 | layout/ | the drawing script of the pump core and the script that makes its picture |
 | signoff/ | the sign-off configurations of the pump, of the drawn core and of the model's stage runs, the locked limits and the list of open items |
 | doc/ | the datasheet with its curves and their generator, the model records, the design review, the design notes and the picture of the drawn core |
-| tests/ | unit tests of the measurement code, and their cases |
+| tests/ | unit tests of the measurement code and of the parts that the stage-run configuration repeats from the pump's, and their cases |
