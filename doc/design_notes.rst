@@ -1602,14 +1602,14 @@ The model testbench ran past its time-out
    minutes and 200 CPU minutes (open item cpu_margin).
 
 The whole CI ran past its 2 hours
-   In the CI run on commit d61e4f0 the pump's rows took 92 minutes (5520 s), against 74 and 78 in
-   the two runs before it on 8-core machines of the same kind, and CI stopped the run at its 2
-   hours during the pump's planted faults. Two things made the sign-off that long. The pump's rows
+   In the CI run on commit d61e4f0 the pump's rows took 92 minutes (5520 s), against 74.1 and
+   77.5 in the CI runs on commits 5874be6 and 5eada24 on 8-core machines of the same kind, and CI
+   stopped the run at its 2 hours during the pump's planted faults. Two things made the sign-off that long. The pump's rows
    ran the stages testbench at slow and sf beside the model testbench, which fits the model to the
    same stage runs of the same netlist and printed the same steps (1.3126 V at slow and 1.2991 V at
    sf, both testbenches, CI run on commit 5eada24). And the fault on a transfer gate reran the
-   stages testbench at slow and sf only after every row had ended, for 25 minutes in which two or
-   three of the eight cores had work.
+   stages testbench at slow and sf only after every row had ended, for 24.9 minutes in which two or
+   three of the eight cores had work (CI run on commit 5eada24).
    The pump's row stage_step now reads the step of the model testbench, so the pump's rows run no
    stage runs of their own. The stages testbench, a row stage_step on it and the fault
    transfer_gate moved to a configuration of their own, signoff/pump_stages.toml, and make signoff
